@@ -1,0 +1,74 @@
+# Bacwin build and checks. `make` builds from source and runs the typical
+# benches; `make test` is the full check that CI runs.
+
+PYTHON ?= python3
+NGSPICE ?= ngspice
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+
+MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
+SIZING := build/sizing
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise stability wake function compression esd
+GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
+
+.PHONY: all sizing gmid chi plots typical test unit signoff pending clean
+
+all: seq sizing typical
+
+include mk/seq.mk
+
+sizing: gmid chi
+
+# tt models, included the way signoff includes them
+$(SIZING)/models.spice:
+	mkdir -p $(SIZING)
+	test -d $(MODELS) || (echo "no SKY130 models under $(MODELS)"; exit 1)
+	{ echo "* tt models for the sizing decks, written by make"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for file in continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice \
+	      continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
+	      continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+	      continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice \
+	      rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice; do \
+	    echo ".include $(MODELS)/$$file"; done; } > $@
+	echo "set num_threads=1" > $(SIZING)/.spiceinit
+
+# An ngspice error leaves the batch exit status at 0, so the log is read too.
+gmid: $(GMID_TABLES)
+$(GMID_TABLES) &: sizing/gmid.sp $(SIZING)/models.spice
+	rm -f $(GMID_TABLES)
+	cd $(SIZING) && $(NGSPICE) -b ../../sizing/gmid.sp > gmid.log 2>&1 || (cat gmid.log; exit 1)
+	! grep -iE "error|fatal" $(SIZING)/gmid.log
+	for table in $(GMID_TABLES); do test -s $$table || exit 1; done
+
+chi: $(SIZING)/chi.txt
+$(SIZING)/chi.txt: sizing/chi_sweep.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice $(SIZING)/models.spice
+	rm -f $(SIZING)/chi_noise.txt $(SIZING)/chi_ac.txt
+	cd $(SIZING) && $(NGSPICE) -b ../../sizing/chi_sweep.sp > chi_sweep.log 2>&1 || (cat chi_sweep.log; exit 1)
+	! grep -iE "error|fatal" $(SIZING)/chi_sweep.log
+	$(PYTHON) sizing/pick_chi.py $(SIZING)/chi_noise.txt $(SIZING)/chi_ac.txt > $@.tmp
+	mv $@.tmp $@
+	cat $@
+
+# the committed plot, regenerated on request
+plots: gmid
+	$(PYTHON) sizing/plot_gmid.py $(SIZING) doc/gmid.png
+
+typical: seq
+	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/bacwin.toml $$bench --corner tt || exit 1; done
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: seq
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: seq sizing unit seq-test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* Bacwin bench fixture: supply, source, pad, mixer load, reference and digital inputs
+
+* defaults, which a deck overrides with its own .param lines after the include
+.param emf_ac=1 emf_amp=0 f_tone=4e9 t_tone=0 r_source=50
+.param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n charge_cycles=6
+
+* supply
+VDD vdd 0 {vdd}
+
+* source EMF through a noiseless 50 ohm; NF adds its 290 K noise by formula
+VEMF emf 0 dc 0 ac {emf_ac} sin(0 {emf_amp} {f_tone} {t_tone} 0 0)
+RSRC emf rfin {r_source} noisy=0
+
+* bond pad
+CPAD rfin 0 80f
+
+* mixer load
+RMIX rfout 0 2k
+CMIX rfout 0 100f
+
+* reference: 100 uA from a pfet mirror on its own rail
+VREFRAIL vref 0 1.8
+IREFSET nset 0 100u
+XPSET nset nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPOUT ibias nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* digital inputs, 0.2 ns edges through 50 ohm
+VCLK clk_src 0 pulse(0 {vdd} {t_clk} 0.2n 0.2n 9.8n 20n)
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
+RRST rst_src rst_n 50
+VEN en_src 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd} {t_disable} {vdd} {t_disable+0.2n} 0)
+REN en_src enable 50
+
+* CHARGE_CYCLES tie-offs
+VCC3 cc3_src 0 {vdd*floor(charge_cycles/8)}
+VCC2 cc2_src 0 {vdd*(floor(charge_cycles/4)-2*floor(charge_cycles/8))}
+VCC1 cc1_src 0 {vdd*(floor(charge_cycles/2)-2*floor(charge_cycles/4))}
+VCC0 cc0_src 0 {vdd*(charge_cycles-2*floor(charge_cycles/2))}
+RCC3 cc3_src cc3 1k
+RCC2 cc2_src cc2 1k
+RCC1 cc1_src cc1 1k
+RCC0 cc0_src cc0 1k

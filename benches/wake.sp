@@ -1,0 +1,81 @@
+Bacwin wake: power-down, enable at the worst clock phase, wake-up and power-down again
+.include cells/bacwin.spice
+.include benches/fixture.spice
+.include benches/sequencer.spice
+
+* CLK rises at 10 ns and every 20 ns after. ENABLE rises 0.5 ns after the
+* edge at 130 ns, which is the worst phase for the synchroniser.
+.param t_enable=130.5n t_disable=700n charge_cycles=6
+
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
+
+.control
+save i(vdd) v(ready) v(clamp_n) v(x1.vbias) v(x1.vgate)
+tran 0.1n 1000n 0 0.5n
+let idd = -i(vdd)
+
+* power-down before ENABLE, from the clamped start
+meas tran idd_off_before avg idd from=100n to=130n
+meas tran vbias_off max v(x1.vbias) from=100n to=130n
+meas tran vgate_off max v(x1.vgate) from=100n to=130n
+meas tran clamp_n_off max v(clamp_n) from=100n to=130n
+
+* READY and its count of clock cycles
+meas tran t_ready when v(ready)=0.9 rise=1
+let cycle_first = floor((130.5e-9 - 10e-9)/20e-9)
+let cycle_ready = floor((t_ready - 10e-9)/20e-9)
+let ready_cycles = cycle_ready - cycle_first
+
+* final on current, read 310 ns after READY (more than five R_F*C_DEC)
+meas tran idd_final avg idd from=560n to=600n
+
+* last time the supply current lies outside 2% of its final value
+let band = 0.02*idd_final
+let index = length(time) - 1
+while time[index] > 600e-9
+  let index = index - 1
+end
+let t_settle = 0
+while index > 0
+  if abs(idd[index] - idd_final) > band
+    let t_settle = time[index]
+    break
+  end
+  let index = index - 1
+end
+if t_settle > t_ready
+  let t_woken = t_settle
+else
+  let t_woken = t_ready
+end
+let wake = 1e9*(t_woken - 130.5e-9)
+let settle_after_enable = 1e9*(t_settle - 130.5e-9)
+let ready_after_enable = 1e9*(t_ready - 130.5e-9)
+
+* power-down after ENABLE falls
+meas tran idd_off_after avg idd from=900n to=1000n
+if idd_off_after > idd_off_before
+  let idd_off = idd_off_after
+else
+  let idd_off = idd_off_before
+end
+
+let idd_on_ma = 1e3*idd_final
+let idd_off_ua = 1e6*idd_off
+let idd_off_before_ua = 1e6*idd_off_before
+let idd_off_after_ua = 1e6*idd_off_after
+let vbias_off_mv = 1e3*vbias_off
+let vgate_off_mv = 1e3*vgate_off
+echo "wake_ns = $&wake"
+echo "ready_ns = $&ready_after_enable"
+echo "settle_ns = $&settle_after_enable"
+echo "ready_cycles = $&ready_cycles"
+echo "idd_on_ma = $&idd_on_ma"
+echo "idd_off_ua = $&idd_off_ua"
+echo "idd_off_before_ua = $&idd_off_before_ua"
+echo "idd_off_after_ua = $&idd_off_after_ua"
+echo "vbias_off_mv = $&vbias_off_mv"
+echo "vgate_off_mv = $&vgate_off_mv"
+echo "clamp_n_off_v = $&clamp_n_off"
+.endc
+.end

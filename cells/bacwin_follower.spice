@@ -1,0 +1,45 @@
+* bacwin_follower
+.subckt bacwin_follower IN OUT VFG VBIAS FAST_CHARGE VDD VSS
+
+* input coupling, top plate on IN
+* 0.5 pF against about 45 fF on GATE costs 0.7 dB in the divider.
+XCC IN GATE sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* gate bias from VFG
+* 5 kohm loads GATE far less than its capacitance does in band. With Cc it
+* sets a 2.8 ns time constant, which the bypass below shortens at wake.
+XRB VFG GATE VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+
+* fast-charge bypass of R_B
+* The terminals sit near VDD, so a pfet with its gate at 0 V conducts hard
+* even at ss_cold. 4 um gives 0.73 kohm (0.86 kohm at ss_cold) for about 2 fF
+* on GATE.
+XMSW VFG FAST_CHARGE_B GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switch driver, minimum size because it drives only the switch gate
+XMDN FAST_CHARGE_B FAST_CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP FAST_CHARGE_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* follower, source OUT on the inner strips
+* 8 x 6 um holds the follower input near 40 fF at IN. Wider fingers buy
+* little gain, because gmb and gds grow with gm.
+XMF VDD GATE OUT VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
+
+* current sink, drain OUT on the inner strips
+* 30 x 6 um at the reference density of the VBIAS diode (gm/ID table nfet
+* L=0.15: 16.7 uA/um, gm/ID 11.6) sinks about 3 mA.
+XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.28
+
+* VBIAS decoupling
+* Cgd of MS would carry OUT onto VBIAS and make MS a second load of several
+* mS above 1 GHz. 2 pF holds VBIAS to a few percent of that swing.
+XCBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* estimated wire loads
+* IN: met4 route from the core and the Cc top-plate fringe, 3 fF
+XCWIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1.15
+* GATE: Cc bottom plate (met3) to substrate and the gate route, 7 fF
+XCWGATE GATE VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=2.9
+* OUT: source and drain straps and the route to the mixer, 6 fF
+XCWOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=2.46
+
+.ends

@@ -1,0 +1,84 @@
+// Power-up sequencer that wakes the Bacwin LNA for each receive burst.
+// ENABLE passes a two-flop synchroniser, whose output turns the bias on, releases
+// the clamp and starts FAST_CHARGE at the second clock edge. FAST_CHARGE holds for
+// CHARGE_CYCLES periods, then READY rises and the clock is gated off until the
+// next burst. ENABLE or RST_N low clears every flop at once, so each burst starts
+// afresh.
+
+module bacwin_seq (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       ENABLE,
+    input  logic [3:0] CHARGE_CYCLES,
+    output logic       BIAS_ON,
+    output logic       FAST_CHARGE,
+    output logic       READY,
+    output logic       CLAMP_N
+);
+
+    logic       run_n;
+    logic       sync_first;
+    logic       sync_second;
+    logic       charge_done;
+    logic [3:0] count;
+    logic       no_charge;
+    logic       sequence_done;
+    logic       clock_wanted;
+    logic       clock_enable;
+    logic       gated_clock;
+
+    // Burst request, also the asynchronous clear of every flop
+    // always_comb runs once at time zero, which gives the flops a falling edge
+    // to clear on in a four-state simulator even when ENABLE starts low.
+    always_comb run_n = ENABLE & RST_N;
+
+    assign no_charge = (CHARGE_CYCLES == 4'd0);
+    assign sequence_done = sync_second & (no_charge | charge_done);
+
+    // Clock gate
+    // run_n reaches the gate without synchronisation. This is safe because a
+    // shortened first pulse only reaches flops whose data equals their cleared
+    // value, apart from sync_first, and a metastable sync_first is what
+    // sync_second is there to absorb.
+    assign clock_wanted = run_n & ~sequence_done;
+
+    always_latch begin
+        if (!CLK)
+            clock_enable = clock_wanted;
+    end
+
+    assign gated_clock = CLK & clock_enable;
+
+    // Enable synchroniser
+    always_ff @(posedge gated_clock or negedge run_n) begin
+        if (!run_n) begin
+            sync_first <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            sync_second <= sync_first;
+        end
+    end
+
+    // Fast-charge counter
+    // Counting starts on the edge after sync_second rises, so that only
+    // sync_second reads the first synchroniser flop.
+    always_ff @(posedge gated_clock or negedge run_n) begin
+        if (!run_n) begin
+            count <= 4'd0;
+            charge_done <= 1'b0;
+        end else if (sync_second && !charge_done && !no_charge) begin
+            count <= count + 4'd1;
+            charge_done <= (count + 4'd1 == CHARGE_CYCLES);
+        end
+    end
+
+    // Outputs
+    // FAST_CHARGE includes run_n so that it falls with ENABLE and cannot glitch
+    // high while sync_second and charge_done clear in either order.
+    assign BIAS_ON = sync_second;
+    assign FAST_CHARGE = run_n & sync_second & ~charge_done & ~no_charge;
+    assign READY = no_charge ? sync_second : charge_done;
+    assign CLAMP_N = run_n & sync_second;
+
+endmodule
