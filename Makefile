@@ -20,7 +20,8 @@ include mk/seq.mk
 
 sizing: gmid chi
 
-# tt models, included the way signoff includes them
+# tt models, included the way signoff includes them. The kit's start-up file asks
+# for ngbehavior=hsa, under which a multi-finger device is binned by its finger width.
 $(SIZING)/models.spice:
 	mkdir -p $(SIZING)
 	test -d $(MODELS) || (echo "no SKY130 models under $(MODELS)"; exit 1)
@@ -32,7 +33,7 @@ $(SIZING)/models.spice:
 	      continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice \
 	      rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice; do \
 	    echo ".include $(MODELS)/$$file"; done; } > $@
-	echo "set num_threads=1" > $(SIZING)/.spiceinit
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(SIZING)/.spiceinit
 
 # An ngspice error leaves the batch exit status at 0, so the log is read too.
 gmid: $(GMID_TABLES)

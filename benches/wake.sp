@@ -77,5 +77,14 @@ echo "idd_off_after_ua = $&idd_off_after_ua"
 echo "vbias_off_mv = $&vbias_off_mv"
 echo "vgate_off_mv = $&vgate_off_mv"
 echo "clamp_n_off_v = $&clamp_n_off"
+
+* CHARGE_CYCLES = 6 reads the same in either bit order, so the count is
+* checked again at 5, which a reversed vector would turn into 10
+alterparam charge_cycles = 5
+reset
+tran 0.1n 400n 0 0.5n
+meas tran t_ready_5 when v(ready)=0.9 rise=1
+let ready_cycles_5 = floor((t_ready_5 - 10e-9)/20e-9) - floor((130.5e-9 - 10e-9)/20e-9)
+echo "ready_cycles_5 = $&ready_cycles_5"
 .endc
 .end

@@ -7,7 +7,7 @@
 .include bacwin_bias.spice
 .include bacwin_follower.spice
 
-.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=4.33n ls=0.40n lpk=1.6n
+.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=3.762n ls=0.350n lpk=3.5n
 
 * pad protection
 XESD RFIN VDD VSS bacwin_esd

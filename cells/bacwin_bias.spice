@@ -27,10 +27,11 @@ XIN IBIAS BIAS_ON_BUF REF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 XIP IBIAS BIAS_ON_B REF VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ carries 100 uA with IBIAS at 1.32 V at ss_cold
 
 * reference diode and filter
-* M_REF is two M1 fingers (2.5 um) at 20 uA/um, gm/ID table nfet L=0.15: VGS 0.80 V, gm/ID 10.7.
+* M_REF is two M1 fingers (2.5 um) at 20 uA/um, gm/ID table nfet L=0.15: VGS 0.80 V, gm/ID 10.7
+* at VDS 0.9 V; with its drain held at 0.38 V it takes VGS = 0.85 V at tt.
 * XMRC, at M2's density and gated by VCAS, holds the M_REF drain where the M1 drain sits, because
 * at L = 0.15 the current moves by 28% between VDS of 0.35 and 0.78 V.
-XMREF REF_LOW REF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16 $ 1:60 with M1, 6 mA
+XMREF REF_LOW REF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16 $ 1:60 with M1, 5.5 mA at tt
 XMRC REF VCAS REF_LOW VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, 30 uA/um
 XRF REF VBIAS VSS sky130_fd_pr__res_high_po w=1 l=14.3 $ 5.0 kohm
 XCDEC VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF, 16 MHz with R_F, holds VBIAS against the MS gate coupling
@@ -51,9 +52,9 @@ XD2B VGATE FAST_DUMMY VGATE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.4
 * VCAS is the replica gate-source voltage plus 0.3 V on R_C. The current is set by R_TOP,
 * so the drop on R_C depends on the resistor ratio alone.
 XCS CASCODE_TOP CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small drop against R_TOP
-XRT CASCODE_TOP VCAS VSS sky130_fd_pr__res_high_po w=1 l=15.2 $ 5.3 kohm, 100 uA at tt
+XRT CASCODE_TOP VCAS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 100 uA at tt
 XMR VCAS VCAS CASCODE_SOURCE VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, gm/ID table nfet L=0.15: 30 uA/um, gm/ID 9.2
-XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=8 $ 3.0 kohm, 0.3 V at 100 uA
+XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 0.42 V at 100 uA
 
 * follower gate bias
 XGP VFG CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against R_B

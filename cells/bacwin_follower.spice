@@ -20,14 +20,16 @@ XMDN FAST_CHARGE_B FAST_CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 a
 XMDP FAST_CHARGE_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower, source OUT on the inner strips
-* 8 x 6 um holds the follower input near 40 fF at IN. Wider fingers buy
-* little gain, because gmb and gds grow with gm.
-XMF VDD GATE OUT VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
+* 8 x 6 um holds the follower input near 40 fF at IN. MF sits in an isolated
+* p-well (deep n-well to VDD) with its body on OUT, so gmb does not load the
+* output and RFOUT sits one VGS under VFG without body effect.
+XMF VDD GATE OUT OUT sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
 
 * current sink, drain OUT on the inner strips
-* 30 x 6 um at the reference density of the VBIAS diode (gm/ID table nfet
-* L=0.15: 16.7 uA/um, gm/ID 11.6) sinks about 3 mA.
-XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.28
+* 40 x 6 um at L = 0.5 sinks about 3.5 mA from VBIAS (gm/ID table nfet L=0.5:
+* VGS 0.85 V, 14.3 uA/um, gm/gds 90). The long gate cuts the sink's output
+* conductance by a factor of five against L = 0.15, which was 2 mS on OUT.
+XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 ad=60 as=61.74 pd=260 ps=267.16
 
 * VBIAS decoupling
 * Cgd of MS would carry OUT onto VBIAS and make MS a second load of several
@@ -35,6 +37,8 @@ XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.8
 XCBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * estimated wire loads
+* OUT: p-well to deep n-well junction of MF, about 40 fF
+XCWDNW OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * IN: met4 route from the core and the Cc top-plate fringe, 3 fF
 XCWIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1.15
 * GATE: Cc bottom plate (met3) to substrate and the gate route, 7 fF

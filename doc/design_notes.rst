@@ -1,0 +1,129 @@
+Design notes
+============
+
+Each entry is a failure met while building the first circuit, with its cause
+and the fix that went in. Figures are from ``signoff sim`` runs on the
+schematic at tt unless a corner is named.
+
+Sizing
+------
+
+fT read 60% high from the gm/ID table
+    The first table took fT from the BSIM4 ``cgg``, which leaves out the
+    overlap capacitance. In this kit the overlaps are a third of the gate
+    capacitance, so at 17 uA/um the table said 42 GHz where the device gives
+    26 GHz. The deck now adds ``cgso`` and ``cgdo`` (checked against the gate
+    current of an .ac run, 7.39 fF against 7.43 fF for one 6 um finger).
+
+Sizing decks and signoff disagreed by 0.7 dB in S11
+    The kit's ngspice start-up file sets ``ngbehavior=hsa``, under which a
+    multi-finger device is binned by its finger width. The sizing decks ran
+    without it, so M1 (120 fingers of 2.5 um) was binned as a 300 um device and
+    carried 20% more current than under signoff. The sizing folder now gets a
+    ``.spiceinit`` with the same settings.
+
+M1 at 550 um gave 7.8 dB from EMF to OUT
+    The plan's 420 fF for 550 um left out the overlap capacitance. At 540 um the
+    gate carried 0.68 pF, and with the Miller term on Cgd about 1 pF, so the
+    series match had a Q well under one and the gate saw a third of the EMF.
+    M1 is now 300 um, which gives Cgs = 0.24 pF and Cgd = 0.075 pF, close to the
+    least that holds S11 under -7 dB.
+
+The mirror gave two thirds of its ratio
+    M_REF as a plain diode sits at VDS = VGS (0.78 V) while M1 sits at 0.35 V.
+    At L = 0.15 that difference is 28% of the drain current. M_REF now has a
+    cascode at M2's density, gated by VCAS, so its drain sits where M1's does.
+
+Core
+----
+
+A cascode of a third of M1 cost 1 dB
+    With M2 at a third of M1 the cascode node swung twice as much as the gate,
+    so the Miller term on M1's Cgd and M1's own gds took a large part of the
+    signal current. M2 is now two thirds of M1. C_OUT rose to 215 fF as a
+    result, which the shunt-peaking inductor covers.
+
+9 mA into 100 ohm gave less gain than 6 mA into 150 ohm
+    With ID*R_L held at 0.9 V the gain goes with gm/ID, and the width is fixed
+    by the match, so a lower current density gives more gain. At 6 mA the gain
+    at 4.8 GHz was 1 dB higher than at 9 mA, for 0.2 dB more noise figure. The
+    core now runs at about 5.5 mA with R_L = 150 ohm.
+
+The resistor load alone gave 8.9 dB at tt
+    C_OUT of 215 fF with 150 ohm puts the output pole at 4.9 GHz. The lumped
+    series-peaking inductor of 3.5 nH in series with R_L lifts the least gain
+    to 12.7 dB at tt, 10.4 dB at ss_hot and 12.6 dB at ff_hot (ac bench).
+
+The chosen chi sits on the S11 bound
+    Across the sweep the worst in-band noise figure falls steadily as chi
+    falls, and S11 rises. The least noise figure among points that meet -7 dB
+    is therefore the first point that meets it, and S11 has only a few tenths
+    of a dB in hand at tt. ss_hot and ff_hot miss S11 by up to 0.4 dB.
+
+Follower
+--------
+
+The first follower lost 5.1 dB
+    MS's gate-drain capacitance carried OUT onto VBIAS, and MS then acted as a
+    second load of several mS. A 2 pF decoupling capacitor on VBIAS in the
+    follower took the loss to 3.6 dB.
+
+3.6 dB of follower loss
+    The body effect of MF (gmb 1.5 mS against gm 19 mS) and the output
+    conductance of MS at L = 0.15 (1.9 mS) were both comparable to the load.
+    MF now sits in an isolated p-well with its body on RFOUT, and MS is drawn at
+    L = 0.5. The loss is 2.7 dB at 4.8 GHz and RFOUT rose from 0.66 V to 0.83 V.
+    The p-well junction is counted as an estimated 40 fF on RFOUT.
+
+Bias and wake-up
+----------------
+
+Transmission gates did not help the fast charge at ss_cold
+    With 0.84 V terminals at ss_cold the pfet half of a gate is off (390 kohm at
+    W = 30). An nfet with its gate at VDD still has 0.86 V of overdrive and
+    gives 1.0 kohm, so the fast-charge switches are nfets.
+
+Opening the fast-charge switches kicked M1 by 6%
+    The channel and overlap charge of the switches landed on VBIAS and VGATE.
+    Half-size dummies on each node, each split between the switch's own edge
+    and a second, slightly later edge, and a smaller switch on VGATE brought
+    the kick to about 1%.
+
+The reference ran out of compliance at ss_cold
+    The input switch's pfet needed a large source-gate voltage, and IBIAS rose
+    to 1.47 V with only 94 uA. The pfet is now 16 um, and IBIAS sits at 1.32 V.
+
+ESD
+---
+
+The first ESD pair clamped at 1.47 V
+    The kit's junction model gives no forward current along the gate edge and
+    puts a fixed body resistance on every instance. Devices of 1 um fingers,
+    six nfets and sixteen pfets, clamp at 0.95 V at tt for about 100 fF.
+
+Benches and tools
+-----------------
+
+Noise figure of 89 dB
+    ngspice gives ``inoise_spectrum`` in V/sqrt(Hz). The formula squares it.
+
+``pi`` in a parameter expression stops ngspice
+    The parameter parser does not know ``pi`` (only the control language
+    does), so the inductor's loss resistor is written with the number.
+
+Vectors vanished between analyses in a control loop
+    A vector belongs to the plot that was current when it was made, and is lost
+    with it. Scalars that cross analyses are kept in control variables.
+
+Sequencer model
+    ``ngspice vlnggen`` names its library after the first argument ending in
+    ``.v`` and exits with status 0 when Verilator fails, so the make rule links
+    the wrapper as ``.v`` and checks that the library exists. A missing library
+    is only a message in plain ngspice, which then holds every output low, so
+    the benches run the model only through signoff, which fails on that
+    message. Two d_cosim instances of one library crash ngspice, so a deck
+    holds one sequencer.
+
+Icarus left the flops unknown in reset
+    With ENABLE low from time zero, the asynchronous clear never saw an edge.
+    The clear is now ``always_comb``, which runs once at time zero.
