@@ -202,7 +202,10 @@ Changes made by the first circuit
      - moderate
      - A transmission gate at 0.84 V terminals at ss_cold has an off pfet half.
      - The fast-charge switches on R_F and R_ISO are nfets with half-size
-       dummies to cancel their charge.
+       dummies to cancel their charge. With the cascoded mirror VBIAS sits at
+       0.9 V at ss_cold, where the nfet across R_F has little overdrive, and
+       VBIAS is still 16 mV under REF when FAST_CHARGE falls, so the case of
+       the review holds there and stays open.
      - wake row at ss_cold (pending)
    * - A6
      - serious
