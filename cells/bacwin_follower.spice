@@ -20,7 +20,8 @@ XMDN FAST_CHARGE_B FAST_CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 a
 XMDP FAST_CHARGE_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower, source OUT on the inner strips
-* 8 x 6 um holds the follower input near 40 fF at IN. MF sits in an isolated
+* 8 x 6 um holds the follower input near 40 fF at IN; at 3.7 mA it runs at 77 uA/um
+* (gm/ID table nfet L=0.15: VGS 0.97 V, gm/ID 5.3, fT 49 GHz). MF sits in an isolated
 * p-well (deep n-well to VDD) with its body on OUT, so gmb does not load the
 * output and RFOUT sits one VGS under VFG without body effect.
 XMF VDD GATE OUT OUT sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32

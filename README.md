@@ -27,10 +27,35 @@ layout yet), from `signoff run signoff/bacwin.toml` in the CI run of the first
 circuit's landing. The run ends SIGNOFF OPEN, and the items that it does not
 meet are in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Gain, EMF to mixer load, least in band | at least 10 dB | 12.66 dB | 10.38 dB, ss_hot | met |
+| Gain, 30 mismatch samples at tt | at least 10 dB | 12.55 dB (least) | | met |
+| Gain, 30 mismatch samples at the other corners (own row) | at least 10 dB | | 9.95 dB, ss_hot sample 10 | missed, pending |
+| S11, greatest in band | at most -7 dB | -7.03 dB | -6.63 dB, ff_hot | missed at ss_hot and ff_hot, pending |
+| Noise figure, greatest in band | at most 5.5 dB | 3.17 dB | 4.28 dB, ss_hot | met |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 28.9 | 27.0, ss_cold | met |
+| Rollett delta, greatest from 0.1 to 20 GHz | at most 1 | 0.69 | 0.71, ss_hot | met |
+| Supply current on | at most 16 mA (tt) | 9.26 mA | | met |
+| Supply current in power-down | at most 2 uA | 0.0002 uA | 0.0027 uA, ff_hot | met |
+| Enable to READY with the current settled | at most 200 ns | 160.4 ns | 316.7 ns, ss_cold | missed at ss_hot and ss_cold, pending |
+| Whole circuit, 4 GHz gain after wake-up | at least 10 dB | 14.74 dB | 13.10 dB, ss_hot | met |
+| Noise figure, stretch | at most 4.0 dB (tt) | 3.17 dB | | met |
+| Input 1 dB compression, stretch | at least -20 dBm (tt) | -17.6 dBm | | met |
+| Model against .noise at 4 GHz | within 0.5 dB | | | not built, pending |
+| Sequencer testbench failures and checks | 0, at least 100 | 0 of 5474 | | met |
+| Sequencer unknown outputs after reset | 0 | 0 | | met |
+| Sequencer flow slack and routing | at least 0 ns, 0 | | | not built, pending |
+| Pad above VDD at 10 mA (own row) | at most 1.0 V | 0.946 V | 1.033 V, ss_cold | missed at ss_cold and ff_cold, pending |
+| Pad below VSS at 10 mA (own row) | at most 1.0 V | 0.927 V | 0.984 V, ss_cold | met |
+| READY edges after ENABLE at CHARGE_CYCLES 6 and 5 (own rows) | 8 and 7 | 8 and 7 | | met |
+| RFOUT DC shift from the stability port (own row) | at most 1 mV | 0 mV | | met |
+| VBIAS before ENABLE, clamped (own row) | at most 10 mV | under 1 nV | 5.4 nV, ff_hot | met |
 
 The stretch rows (noise figure at most 4.0 dB and input 1 dB compression at
-least -20 dBm, both at tt) are printed and gate nothing.
+least -20 dBm, both at tt) are printed and gate nothing. The CI run (`make test`)
+took CI_WALL s of wall time on 8 cores, of which `signoff run` took SPEC_TIME s, and
+its longest single bench run is the compression sweep at tt (about 11 s).
 
 ## Noise match
 
