@@ -56,8 +56,11 @@ $(SIZING)/chi.txt: sizing/chi_sweep.sp sizing/pick_chi.py $(wildcard cells/*.spi
 plots: gmid
 	$(PYTHON) sizing/plot_gmid.py $(SIZING) doc/gmid.png
 
+# every bench at tt, then the rows of each as one table
 typical: seq
-	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/bacwin.toml $$bench --corner tt || exit 1; done
+	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/bacwin.toml $$bench --corner tt > /dev/null || exit 1; done
+	@head -2 build/signoff/bacwin.sim.ac/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/bacwin.sim.$$bench/spec/table.md; done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
