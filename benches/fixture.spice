@@ -2,7 +2,7 @@
 
 * defaults, which a deck overrides with its own .param lines after the include
 .param emf_ac=1 emf_amp=0 f_tone=4e9 t_tone=0 r_source=50
-.param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n charge_cycles=6
+.param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n t_period=20n charge_cycles=6
 
 * supply
 VDD vdd 0 {vdd}
@@ -25,7 +25,7 @@ XPSET nset nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 p
 XPOUT ibias nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * digital inputs, 0.2 ns edges through 50 ohm
-VCLK clk_src 0 pulse(0 {vdd} {t_clk} 0.2n 0.2n 9.8n 20n)
+VCLK clk_src 0 pulse(0 {vdd} {t_clk} 0.2n 0.2n {t_period/2-0.2n} {t_period})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
 RRST rst_src rst_n 50

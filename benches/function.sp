@@ -7,6 +7,7 @@ Bacwin function: whole circuit woken by the sequencer, then a 4 GHz tone at -30 
 * starts there, and its gain is taken over the 20 ns that follow.
 * -30 dBm available from 50 ohm is an EMF of 20 mV peak.
 .param t_enable=130.5n charge_cycles=6 emf_amp=0.02 f_tone=4e9 t_tone=290.5n
+.csparam tone_at={t_tone}
 
 X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
 
@@ -14,7 +15,7 @@ X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
 save v(rfout) v(emf) v(ready)
 tran 5p 312.5n 0 10p
 meas tran t_ready when v(ready)=0.9 rise=1
-let tone_lag = 1e9*abs(290.5e-9 - t_ready)
+let tone_lag = 1e9*abs(tone_at - t_ready)
 
 * 4 GHz component over whole cycles of the window
 let w = 2*3.14159265*4e9

@@ -6,6 +6,7 @@ Bacwin wake: power-down, enable at the worst clock phase, wake-up and power-down
 * CLK rises at 10 ns and every 20 ns after. ENABLE rises 0.5 ns after the
 * edge at 130 ns, which is the worst phase for the synchroniser.
 .param t_enable=130.5n t_disable=700n charge_cycles=6
+.csparam enable_at={t_enable} first_edge={t_clk} period={t_period}
 
 X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
 
@@ -22,8 +23,8 @@ meas tran clamp_n_off max v(clamp_n) from=100n to=130n
 
 * READY and its count of clock cycles
 meas tran t_ready when v(ready)=0.9 rise=1
-let cycle_first = floor((130.5e-9 - 10e-9)/20e-9)
-let cycle_ready = floor((t_ready - 10e-9)/20e-9)
+let cycle_first = floor((enable_at - first_edge)/period)
+let cycle_ready = floor((t_ready - first_edge)/period)
 let ready_cycles = cycle_ready - cycle_first
 
 * final on current, read 310 ns after READY (more than five R_F*C_DEC)
@@ -48,9 +49,9 @@ if t_settle > t_ready
 else
   let t_woken = t_ready
 end
-let wake = 1e9*(t_woken - 130.5e-9)
-let settle_after_enable = 1e9*(t_settle - 130.5e-9)
-let ready_after_enable = 1e9*(t_ready - 130.5e-9)
+let wake = 1e9*(t_woken - enable_at)
+let settle_after_enable = 1e9*(t_settle - enable_at)
+let ready_after_enable = 1e9*(t_ready - enable_at)
 
 * power-down after ENABLE falls
 meas tran idd_off_after avg idd from=900n to=1000n
@@ -84,7 +85,7 @@ alterparam charge_cycles = 5
 reset
 tran 0.1n 400n 0 0.5n
 meas tran t_ready_5 when v(ready)=0.9 rise=1
-let ready_cycles_5 = floor((t_ready_5 - 10e-9)/20e-9) - floor((130.5e-9 - 10e-9)/20e-9)
+let ready_cycles_5 = floor((t_ready_5 - first_edge)/period) - floor((enable_at - first_edge)/period)
 echo "ready_cycles_5 = $&ready_cycles_5"
 .endc
 .end
