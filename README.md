@@ -54,7 +54,7 @@ meet are in `signoff/pending`.
 
 The stretch rows (noise figure at most 4.0 dB and input 1 dB compression at
 least -20 dBm, both at tt) are printed and gate nothing. The CI run (`make test`)
-took 47 s of wall time on 8 cores, of which the spec check of `signoff run` took 18 s, and
+took 41 s of wall time on 8 cores, of which the spec check of `signoff run` took 15 s, and
 its longest single bench run is the compression sweep at tt (about 11 s).
 
 ## Noise match
