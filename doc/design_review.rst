@@ -227,3 +227,133 @@ Changes made by the first circuit
      - 2 pF decoupling on VBIAS inside the follower. It adds to the charge
        that the wake-up must deliver.
      - gain and wake rows
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read from its netlists, the ss_cold wake waveforms and a
+.noise contribution breakdown at tt (M1 35%, Lg loss 26%, follower sink 11%,
+M2 9% of the output noise at 4 GHz). Its findings are C1 to C7, and the
+changes that answer them are A9 to A12 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - Only Lg was retuned in the chi sweep, so a point was matched only
+       where Re(Zin) happened to be near 50 ohm, and the first point that met
+       -7 dB at tt was taken. chi sat on the S11 bound, with -6.96 dB at
+       ss_hot and -6.63 dB at ff_hot, worst at 3.2 GHz.
+     - A9: a shunt arm at RFIN makes the input a network of four reactances,
+       retuned at each chi in its real and imaginary part, with chi at the
+       least worst in-band F_match.
+     - chi sweep table (``make chi``); s11 row at every corner
+   * - C2
+     - serious
+     - The gain at 4.8 GHz binds: 10.38 dB at ss_hot nominal and 9.95 dB in
+       one mismatch sample, where OUT falls to 0.61 V.
+     - A10: a lower R_L with a larger series-peaking inductor, which raises
+       the gain at 4.8 GHz and the headroom together.
+     - gain and gain_mismatch rows at every corner
+   * - C3
+     - serious
+     - The wake is charge limited at the slow corners: 100 uA into about
+       8 pF, then a 64 to 68 ns tail through R_F and R_ISO after READY.
+       316.7 ns at ss_cold.
+     - A11: R_F, its bypass and C_DEC go, the DC block shrinks, and the
+       default count becomes 7.
+     - wake row at every corner; the wake bench's least count
+   * - C4
+     - serious
+     - The locked gain_mismatch row ran its samples at tt only.
+     - The lock runs them at every corner. The own row
+       gain_mismatch_corners is removed.
+     - gain_mismatch row
+   * - C5
+     - moderate
+     - esd_above_vdd is 1.033 V at ss_cold. A shunt inductor at RFIN would
+       carry the bench's current and hide the pair.
+     - A12: a larger pair, and the ESD bench drives bacwin_esd alone with
+       the pad.
+     - esd rows
+   * - C6
+     - moderate
+     - The crossings were not run.
+     - ``make crossings`` outside CI, recorded in doc/crossings.rst.
+     - crossings table
+   * - C7
+     - moderate
+     - The sequencer's own current is absent from idd_off.
+     - Kept as seq_power in signoff/pending until the flow exists.
+     - seq_power, pending
+
+Changes for the corners and the wake
+------------------------------------
+
+These changes were sized by sweeps on the schematic before any cell was
+edited (whole circuit at tt, ss_hot and ff_hot, wake at ss_cold). The figures
+in this table are from those sweeps and only size the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Case that the change answers, or that it opens
+     - Change
+     - Covered by
+   * - A9
+     - serious
+     - C1. With a series match alone, Zin at RFIN runs from 32 - j35 ohm at
+       3.2 GHz to 60 + j27 ohm at 4.8 GHz. A parallel resonator at RFIN
+       cancels the input susceptance at both edges. It opens a DC path from
+       the pad to VSS and adds the shunt inductor's loss.
+     - A shunt arm at RFIN: a lumped inductor L_SH (Q = 10, about 2.5 nH)
+       to VSS, in parallel with the pad, the ESD pair and a MIM capacitor
+       C_SH in bacwin_esd (about 200 fF, top plate on PAD). At each Ls the
+       chi sweep retunes Lg and L_SH for the least worst in-band S11 at tt,
+       then runs S11, gain and NF at every corner. chi is taken at the least
+       worst in-band noise figure at tt, or at the nearest point whose S11
+       and gain hold at every corner. The sweeps put Ls near 0.25 nH
+       (chi about 0.04) and Lg near 3.1 nH, with S11 about -10 dB at the
+       worst corner.
+     - chi sweep table; s11, nf, gain and stability rows
+   * - A10
+     - serious
+     - C2. The pole of R_L and C_OUT sets the gain at 4.8 GHz, and the drop
+       across R_L sets the headroom of M2 at ss_hot.
+     - R_L from 150 to about 118 ohm (four strips of 470 ohm) and L_PK from
+       3.5 to 5.5 nH. In the sweeps M2 keeps 0.46 V at ss_hot instead of
+       0.39 V and the least gain there rises from 10.4 to about 13 dB.
+     - gain and gain_mismatch rows; stability rows for the larger peaking
+   * - A11
+     - serious
+     - C3. R_F and C_DEC only filtered the reference, whose noise the
+       follower's 2 pF already shunts in band, and they left the tail that
+       misses the wake at ss_cold. The DC block holds a third of the charge.
+     - R_F, its fast-charge switch with its dummies, and C_DEC are removed,
+       so VBIAS is the diode node of M_REF, decoupled by the follower's 2 pF.
+       Fast charge bypasses R_ISO and R_B only. The DC block goes from 2.9 to
+       2.0 pF, with Lg retuned. In the sweeps the supply current settles
+       144 ns after ENABLE at ss_cold, so the least count there is 6, and the
+       default CHARGE_CYCLES becomes 7 (READY 180 ns after ENABLE at the
+       worst phase).
+     - wake row at every corner; least count printed by the wake bench;
+       ready_count row at the new default
+   * - A12
+     - moderate
+     - C5. The pfet junctions at 100 fF leave 1.03 V at the cold corners.
+       Their capacitance is no longer a cost once the shunt arm resonates the
+       pad node.
+     - More ESD devices. C_SH shrinks by the capacitance that they add, so
+       the shunt capacitance at RFIN stays where the chi sweep puts it. The
+       ESD bench drives bacwin_esd alone with the pad.
+     - esd rows; the datasheet gives the current that L_SH must carry
