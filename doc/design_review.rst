@@ -357,3 +357,67 @@ in this table are from those sweeps and only size the change.
        the shunt capacitance at RFIN stays where the chi sweep puts it. The
        ESD bench drives bacwin_esd alone with the pad.
      - esd rows; the datasheet gives the current that L_SH must carry
+
+Review of the changed architecture
+----------------------------------
+
+A9 to A12 were reviewed by hunting failing cases on a copy of the first circuit
+with the changes made by hand (L_SH 2.54 nH with a 137 fF MIM, Ls 0.25 nH,
+Lg 3.15 nH, R_L strips at l = 1.10, L_PK 5.5 nH, the bias changes of A11 and
+32 ESD pfets), at the five corners, six crossings and 30 mismatch samples at
+seven of them. No binding row failed. The faults found are V1 to V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - moderate
+     - The ESD margin with 32 pfets is 2.3 mV at ss_cold (0.9977 V), and
+       each doubling of the pfets buys only about 36 mV. A route of 0.25 ohm
+       from the pad to the pair (two squares of met1) takes it to 1.0002 V,
+       and 2 ohm takes the nfet side from 0.984 V to 1.004 V. The schematic
+       has no route resistance and the extraction is capacitance only, so the
+       rows would pass on a layout that misses.
+     - 48 pfets and 8 nfets, with C_SH reduced so that the pad capacitance
+       stays where the chi sweep puts it. The ESD bench puts an estimated
+       1 ohm route between the bond pad and the pair.
+     - esd_above_vdd and esd_below_vss rows, with the route in the bench
+   * - V2
+     - minor
+     - A10 gave R_L as about 118 ohm, but strips of l = 1.10 give 133 ohm,
+       because the end resistance does not scale with l (531 ohm a strip at
+       tt). l = 0.84 gives 118 ohm, 13.8 dB at ss_hot and M2 at 0.54 V there.
+     - R_L strips at l = 0.84 (four of 471 ohm). The stretch compression
+       point is -19.4 dBm with them against -19.7 dBm at l = 1.10.
+     - ac bench (gain, ``m2_vds_v``); compression bench
+   * - V3
+     - minor
+     - The stretch compression point falls from -17.6 to -19.7 dBm at tt,
+       because the small-signal gain rose by 2.8 dB. At Ls = 0.20 nH it
+       misses -20 dBm.
+     - None needed, since the row gates nothing. The README prints the row
+       as missed if it does.
+     - p1db row (compression bench, tt)
+
+Checked and found sound in the same runs: the least gain (13.05 dB at ss_hot,
+12.85 dB in the worst mismatch sample), the worst S11 (-10.07 dB at ff_hot,
+-8.73 dB in a mismatch sample at the crossing of ss with low passives), the
+worst noise figure (3.82 dB at ss_hot), the headroom of every device in the
+signal path and the bias (least margin over VDSAT 0.15 V for M1), Rollett K of
+at least 28 and delta of at most 0.72 from 0.1 to 20 GHz at eleven conditions,
+no sustained ringing after current kicks into OUT, RFOUT, RFIN, VGATE, VBIAS
+and VCAS, the wake (180.3 to 180.5 ns, READY at 9 edges, the current settled
+139.5 ns after ENABLE at ss_cold), the clamp on disable (VBIAS under 10 mV
+within 6.4 ns of ENABLE falling, idd_off at most 0.0037 uA), the noise that the
+removal of R_F lets into VBIAS (the whole bias block 0.47% of the output noise
+power at 4 GHz), and the CPU time (about 12 CPU-minutes for a whole run with
+the new chi sweep). A 2 kV human-body pulse into RFIN with the shunt arm in
+place peaks at +3.75 and -4.29 V on the pad against +6.19 V without it, with
+0.67 A in L_SH. The models have no breakdown, so this only compares the two
+circuits. The datasheet gives the current that L_SH must carry.
