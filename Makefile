@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stability wake function compression esd
 GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
 
-.PHONY: all sizing gmid chi plots typical test unit signoff pending clean
+.PHONY: all sizing gmid chi plots typical test unit signoff pending crossings clean
 
 all: seq sizing typical
 
@@ -44,11 +44,11 @@ $(GMID_TABLES) &: sizing/gmid.sp $(SIZING)/models.spice
 	for table in $(GMID_TABLES); do test -s $$table || exit 1; done
 
 chi: $(SIZING)/chi.txt
-$(SIZING)/chi.txt: sizing/chi_sweep.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice $(SIZING)/models.spice
-	rm -f $(SIZING)/chi_noise.txt $(SIZING)/chi_ac.txt
-	cd $(SIZING) && $(NGSPICE) -b ../../sizing/chi_sweep.sp > chi_sweep.log 2>&1 || (cat chi_sweep.log; exit 1)
-	! grep -iE "error|fatal" $(SIZING)/chi_sweep.log
-	$(PYTHON) sizing/pick_chi.py $(SIZING)/chi_noise.txt $(SIZING)/chi_ac.txt > $@.tmp
+$(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice signoff/bacwin.limits.toml
+	mkdir -p $(SIZING)
+	rm -rf $(SIZING)/chi_runs $(SIZING)/chi_points.txt
+	$(PYTHON) sizing/chi_sweep.py $(SIZING)
+	$(PYTHON) sizing/pick_chi.py $(SIZING)/chi_points.txt > $@.tmp
 	mv $@.tmp $@
 	cat $@
 
@@ -67,6 +67,10 @@ unit:
 
 signoff: seq
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# the crossings of the specification's ranges, outside CI (doc/crossings.rst)
+crossings: seq
+	$(SIGNOFF) run crossings/bacwin_crossings.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -1,22 +1,24 @@
-Bacwin ESD: pad voltage with 10 mA forced into and out of RFIN
-.include cells/bacwin.spice
-.include benches/fixture.spice
-.include benches/controls_on.spice
+Bacwin ESD: pad voltage of the ESD pair alone with 10 mA forced into and out of the pad
+* The shunt inductor of the input match would carry this current by itself and
+* hide the pair, so the pair is driven alone with the bond pad. The route from the
+* bond pad to the pair is estimated at 1 ohm, which neither the schematic nor the
+* capacitance-only extraction carries.
+.include cells/bacwin_esd.spice
 
-* the pad is driven here, so the fixture's source branch is left open
-.param r_source=1e12
-
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
-IPAD 0 rfin dc 10m
+VDD vdd 0 {vdd}
+CPAD pad 0 80f
+RROUTE pad pad_esd 1
+XESD pad_esd vdd 0 bacwin_esd
+IPAD 0 pad dc 10m
 
 .control
 op
-let pad_above_vdd_v = v(rfin) - v(vdd)
+let pad_above_vdd_v = v(pad) - v(vdd)
 set above = $&pad_above_vdd_v
 destroy all
 alter IPAD dc = -10m
 op
-let pad_below_vss_v = -v(rfin)
+let pad_below_vss_v = -v(pad)
 echo "pad_above_vdd_v = $above"
 echo "pad_below_vss_v = $&pad_below_vss_v"
 .endc

@@ -2,7 +2,7 @@
 
 * defaults, which a deck overrides with its own .param lines after the include
 .param emf_ac=1 emf_amp=0 f_tone=4e9 t_tone=0 r_source=50
-.param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n t_period=20n charge_cycles=6
+.param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n t_period=20n charge_cycles=7
 
 * supply
 VDD vdd 0 {vdd}

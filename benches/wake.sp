@@ -5,7 +5,7 @@ Bacwin wake: power-down, enable at the worst clock phase, wake-up and power-down
 
 * CLK rises at 10 ns and every 20 ns after. ENABLE rises 0.5 ns after the
 * edge at 130 ns, which is the worst phase for the synchroniser.
-.param t_enable=130.5n t_disable=700n charge_cycles=6
+.param t_enable=130.5n t_disable=700n charge_cycles=7
 .csparam enable_at={t_enable} first_edge={t_clk} period={t_period}
 
 X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
@@ -52,6 +52,7 @@ end
 let wake = 1e9*(t_woken - enable_at)
 let settle_after_enable = 1e9*(t_settle - enable_at)
 let ready_after_enable = 1e9*(t_ready - enable_at)
+let settle_after_ready = 1e9*(t_settle - t_ready)
 
 * power-down after ENABLE falls
 meas tran idd_off_after avg idd from=900n to=1000n
@@ -70,6 +71,7 @@ let vgate_off_mv = 1e3*vgate_off
 echo "wake_ns = $&wake"
 echo "ready_ns = $&ready_after_enable"
 echo "settle_ns = $&settle_after_enable"
+echo "settle_after_ready_ns = $&settle_after_ready"
 echo "ready_cycles = $&ready_cycles"
 echo "idd_on_ma = $&idd_on_ma"
 echo "idd_off_ua = $&idd_off_ua"
@@ -79,13 +81,47 @@ echo "vbias_off_mv = $&vbias_off_mv"
 echo "vgate_off_mv = $&vgate_off_mv"
 echo "clamp_n_off_v = $&clamp_n_off"
 
-* CHARGE_CYCLES = 6 reads the same in either bit order, so the count is
-* checked again at 5, which a reversed vector would turn into 10
+* The count is checked again at 5, which a reversed vector would turn into 10
+set idd_final_str = $&idd_final
 alterparam charge_cycles = 5
 reset
 tran 0.1n 400n 0 0.5n
 meas tran t_ready_5 when v(ready)=0.9 rise=1
 let ready_cycles_5 = floor((t_ready_5 - first_edge)/period) - floor((enable_at - first_edge)/period)
 echo "ready_cycles_5 = $&ready_cycles_5"
+
+* Least count that settles: the supply current stays within 2% of its final
+* value from 1 ns after READY, which leaves out the switching of READY itself,
+* to 60 ns after it. Counts are tried upwards from 0 and the search stops at 8.
+setplot const
+let count = 0
+let least_count = -1
+while count < 8
+  alterparam charge_cycles = $&count
+  reset
+  let t_stop = enable_at + (count + 3)*period + 60e-9
+  tran 0.1n $&t_stop 0 0.5n
+  let idd_now = -i(vdd)
+  let t_ready_n = 0
+  meas tran t_ready_n when v(ready)=0.9 rise=1
+  let index = length(time) - 1
+  let outside = 0
+  while time[index] > t_ready_n + 1e-9
+    if abs(idd_now[index] - $idd_final_str) > 0.02*$idd_final_str
+      let outside = 1
+      break
+    end
+    let index = index - 1
+  end
+  set outside_str = $&outside
+  destroy $curplot
+  setplot const
+  if $outside_str = 0
+    let least_count = count
+    break
+  end
+  let count = count + 1
+end
+echo "least_charge_cycles = $&least_count"
 .endc
 .end

@@ -1,18 +1,21 @@
 * bacwin: top level of the LNA macro
-* Lg, Ls and Lpk are lumped and sit outside the drawn core. Their values come
-* from the chi sweep (sizing/chi_sweep.sp) and the ac bench, as the README gives them.
+* Lg, Ls, Lsh and Lpk are lumped and sit outside the drawn core. Lg, Ls and Lsh
+* come from the chi sweep (make chi), Lpk from the ac bench, as the README gives them.
 .include bacwin_inductor.spice
 .include bacwin_esd.spice
 .include bacwin_core.spice
 .include bacwin_bias.spice
 .include bacwin_follower.spice
 
-.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=3.762n ls=0.350n lpk=3.5n
+.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=3.147n ls=0.250n lsh=2.511n lpk=5.5n
 
 * pad protection
 XESD RFIN VDD VSS bacwin_esd
 
 * input match and degeneration
+* Lsh resonates the pad, the ESD pair and C_SH near 4 GHz, so the input is a
+* second-order match. It also gives the pad a DC path to VSS.
+XLSH RFIN VSS bacwin_inductor l={lsh}
 XLG RFIN IN bacwin_inductor l={lg}
 XLS SRC VSS bacwin_inductor l={ls}
 

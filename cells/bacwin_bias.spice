@@ -12,9 +12,7 @@ XBP2 BIAS_ON_BUF BIAS_ON_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.
 XCN1 CLAMP CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 XCP1 CLAMP CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage length
 
-* The fast charge switches are nfets with half-size dummies. The dummies are split between
-* FAST_B, which rises just before FAST_BUF falls, and FAST_DUMMY, which rises just after,
-* so the M1 current moves by about 1 % when the switches open.
+* fast charge drivers
 XFN1 FAST_B FAST_CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFP1 FAST_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the leading dummy edge, tuned
 XFN2 FAST_BUF FAST_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 ns fall into the switches
@@ -23,28 +21,28 @@ XFN3 FAST_DUMMY FAST_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12
 XFP3 FAST_DUMMY FAST_BUF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, on in power-down
 
 * input switch
-XIN IBIAS BIAS_ON_BUF REF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts while REF is low
-XIP IBIAS BIAS_ON_B REF VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ carries 100 uA with IBIAS at 1.32 V at ss_cold
+XIN IBIAS BIAS_ON_BUF VBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts while VBIAS is low
+XIP IBIAS BIAS_ON_B VBIAS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ carries 100 uA with IBIAS at 1.32 V at ss_cold
 
-* reference diode and filter
+* reference diode
 * M_REF is two M1 fingers (2.5 um) at 20 uA/um, gm/ID table nfet L=0.15: VGS 0.80 V, gm/ID 10.7
 * at VDS 0.9 V; with its drain held at 0.38 V it takes VGS = 0.85 V at tt.
 * XMRC, at M2's density and gated by VCAS, holds the M_REF drain where the M1 drain sits, because
 * at L = 0.15 the current moves by 28% between VDS of 0.35 and 0.78 V.
-XMREF REF_LOW REF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16 $ 1:60 with M1, 5.5 mA at tt
-XMRC REF VCAS REF_LOW VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, 30 uA/um
-XRF REF VBIAS VSS sky130_fd_pr__res_high_po w=1 l=14.3 $ 5.0 kohm
-XCDEC VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF, 16 MHz with R_F, holds VBIAS against the MS gate coupling
+* The diode node is VBIAS itself, decoupled by the follower's 2 pF. A filter resistor here would
+* leave a tail of tens of ns after the fast charge at ss_cold, and the 2 pF already holds the
+* diode's noise to 0.5% of the output noise in band.
+XMREF REF_LOW VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16 $ 1:60 with M1, 5.5 mA at tt
+XMRC VBIAS VCAS REF_LOW VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, 30 uA/um
 
-* fast charge switches
-* A transmission gate is of no use here, because pfet_01v8 at ss_cold with 0.84 V
-* terminals measures 390 kohm at W = 30, against 1.0 kohm for the nfet.
-XF1 REF FAST_BUF VBIAS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 1.0 kohm at ss_cold, sets the ss_cold wake
-XF2 VBIAS FAST_BUF VGATE VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 3.3 kohm at ss_cold, small because its kick lands on VGATE
-XD0A REF FAST_B REF VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 $ REF half of XF1
-XD0B REF FAST_DUMMY REF VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 $ REF half of XF1
-XD1A VBIAS FAST_B VBIAS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=5 ad=1.914 as=1.914 pd=14.94 ps=14.94 $ VBIAS halves of XF1 and XF2, tuned
-XD1B VBIAS FAST_DUMMY VBIAS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ VBIAS halves of XF1 and XF2
+* fast charge switch
+* The switch bypasses R_ISO, so the DC block and M1's gate charge straight from the diode.
+* It is small because its channel charge and junctions land on VGATE. The dummies on each
+* side are half its size, split between FAST_B, which rises just before FAST_BUF falls,
+* and FAST_DUMMY, which rises just after.
+XF2 VBIAS FAST_BUF VGATE VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 3.3 kohm at ss_cold
+XD1A VBIAS FAST_B VBIAS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ VBIAS half of XF2
+XD1B VBIAS FAST_DUMMY VBIAS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ VBIAS half of XF2
 XD2A VGATE FAST_B VGATE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ VGATE half of XF2
 XD2B VGATE FAST_DUMMY VGATE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ VGATE half of XF2
 
@@ -60,14 +58,12 @@ XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 0.42 V
 XGP VFG CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against R_B
 
 * clamps
-XK1 REF CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ REF holds little charge
 XK2 VBIAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties C_DEC in a few ns
 XK3 VGATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the M1 gate in a few ns
 XK4 VCAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the VCAS decoupling in a few ns
 XK5 VFG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
 
 * estimated wire loads
-XWREF REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XWGATE VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XWCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -2,16 +2,17 @@
 .subckt bacwin_core IN SRC OUT LD VBIAS VGATE VCAS VDD VSS
 
 * DC block and gate feed
-* 2.9 pF is 14 ohm at 4 GHz against Cgs+Cgd of about 0.45 pF; bottom plate on IN, where the pad capacitance already sits
-XCDC VGATE IN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* 2.0 pF is 20 ohm at 4 GHz, which Lg absorbs; it is a third of the charge that the wake
+* must deliver, so it is no larger. Bottom plate on IN, where the pad capacitance sits.
+XCDC VGATE IN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * R_ISO 5 kohm: about 0.1 dB of NF, R_ISO*(Cdc+Cgs) = 17 ns, bypassed in fast charge
 XRISO VBIAS VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
 
 * input device
 * M1 120 x 2.5 um, L=0.15, at 18 uA/um (gm/ID table nfet L=0.15: 21 uA/um at VGS 0.80 V, gm/ID 10.7,
-* fT 29 GHz). The width sets Cgs = 0.24 pF and Cgd = 0.074 pF (op at tt, 5.45 mA, gm 61 mS), about the
-* least that holds S11 under -7 dB with a series match. With Ls from the chi sweep the input resonates
-* at 4.1 GHz, where Re(Zin) at RFIN is 43 ohm with the Cgd term and the pad included.
+* fT 29 GHz). The width sets Cgs = 0.24 pF and Cgd = 0.074 pF (op at tt, 5.45 mA, gm 61 mS). Its
+* 5.5 mA buys the gm that the gain at 4.8 GHz needs at the highest gm/ID the match allows; more current
+* at this width lowers gm/ID and, with ID*R_L held by headroom, the gain.
 XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=75 as=75.2 pd=360 ps=365.2
 
 * cascode
@@ -20,12 +21,13 @@ XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=75 as=75.2 p
 XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=50 as=50.2 pd=240 ps=245.2
 
 * load
-* R_L 150 ohm as four 600 ohm strips, so ID*R_L is 0.82 V at tt (OUT 0.93 V) and M2 keeps 0.39 V at ss_hot.
-* LD takes the lumped series-peaking inductor to VDD.
-XRL1 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=1.40
-XRL2 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=1.40
-XRL3 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=1.40
-XRL4 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=1.40
+* R_L 118 ohm as four 471 ohm strips, so ID*R_L is 0.65 V at tt and M2 keeps 0.54 V at ss_hot.
+* LD takes the lumped 5.5 nH series-peaking inductor to VDD, which lifts the gain at 4.8 GHz
+* above what the 150 ohm load without it gave, at less drop.
+XRL1 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=0.84
+XRL2 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=0.84
+XRL3 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=0.84
+XRL4 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=0.84
 
 * cascode gate decoupling
 * 2 pF is 20 ohm at 4 GHz, well under 1/gm of M2

@@ -21,7 +21,8 @@ XMDP FAST_CHARGE_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 a
 
 * follower, source OUT on the inner strips
 * 8 x 6 um holds the follower input near 40 fF at IN; at 3.7 mA it runs at 77 uA/um
-* (gm/ID table nfet L=0.15: VGS 0.97 V, gm/ID 5.3, fT 49 GHz). MF sits in an isolated
+* (gm/ID table nfet L=0.15: VGS 0.97 V, gm/ID 5.3, fT 49 GHz). The 3.7 mA buys gm = 20 mS,
+* against 4.5 mS of mixer load at 4.8 GHz, so the follower itself costs about 0.6 dB. MF sits in an isolated
 * p-well (deep n-well to VDD) with its body on OUT, so gmb does not load the
 * output and RFOUT sits one VGS under VFG without body effect.
 XMF VDD GATE OUT OUT sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
@@ -34,7 +35,9 @@ XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 ad=60 as=61.74 p
 
 * VBIAS decoupling
 * Cgd of MS would carry OUT onto VBIAS and make MS a second load of several
-* mS above 1 GHz. 2 pF holds VBIAS to a few percent of that swing.
+* mS above 1 GHz. 2 pF holds VBIAS to a few percent of that swing. It is the
+* only capacitor on the diode node of the bias, so it is also most of the
+* charge that the reference must deliver at wake-up.
 XCBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * estimated wire loads

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first circuit, with its cause
+Each entry is a failure met while building the circuit, with its cause
 and the fix that went in. Figures are from ``signoff sim`` runs on the
 schematic at tt unless a corner is named.
 
@@ -54,11 +54,32 @@ The resistor load alone gave 8.9 dB at tt
     series-peaking inductor of 3.5 nH in series with R_L lifts the least gain
     to 12.7 dB at tt, 10.4 dB at ss_hot and 12.6 dB at ff_hot (ac bench).
 
-The chosen chi sits on the S11 bound
-    Across the sweep the worst in-band noise figure falls steadily as chi
-    falls, and S11 rises. The least noise figure among points that meet -7 dB
-    is therefore the first point that meets it, and S11 has only a few tenths
-    of a dB in hand at tt. ss_hot and ff_hot miss S11 by up to 0.4 dB.
+The chosen chi sat on the S11 bound
+    With only Lg retuned, the worst in-band noise figure fell steadily as chi
+    fell while S11 rose, so the first point that met -7 dB was taken and
+    ss_hot and ff_hot missed S11 by up to 0.4 dB. The input was only matched
+    where Re(Zin) happened to be near 50 ohm, and it ran from 32 - j35 ohm at
+    3.2 GHz to 60 + j27 ohm at 4.8 GHz. A shunt inductor at RFIN now resonates
+    the pad capacitance, and the sweep retunes Lg and Lsh together at each
+    chi. F_match then has an interior minimum at chi = 0.0375, with S11 at
+    -9.8 dB at the worst corner.
+
+The minimax match cost noise figure
+    Retuning Lg, Lsh and the shunt capacitance together for the least worst
+    S11 drove the network to 2.2 nH and 0.54 pF at Ls = 0.25 nH, with S11 at
+    -13.7 dB and a noise figure at tt of 2.98 dB. The same Ls with only 0.2 pF
+    added gave -11.5 dB and 2.78 dB, because the shunt inductor's loss grows
+    as its value falls. The shunt capacitance is therefore fixed (307 fF of
+    ESD pair and C_SH beside the 80 fF pad) and the sweep tunes the two
+    inductors.
+
+150 ohm left M2 0.39 V at ss_hot
+    The largest drop across R_L is at ss_hot, where one mismatch sample of
+    30 left M2 with 0.31 V and 9.95 dB. R_L is now 118 ohm with the peaking
+    inductor raised from 3.5 to 5.5 nH, which gives 13.8 dB and 0.54 V at
+    ss_hot. The strips at l = 1.10 gave 133 ohm, not the 118 ohm that their
+    length suggested, because the end resistance of res_high_po does not
+    scale with l, so they are drawn at l = 0.84.
 
 Follower
 --------
@@ -78,6 +99,19 @@ The first follower lost 5.1 dB
 Bias and wake-up
 ----------------
 
+The wake at ss_cold missed by 117 ns
+    100 uA had to charge about 8 pF on VBIAS and VGATE, and when FAST_CHARGE
+    fell VBIAS was still 20 mV short and recovered through R_F and R_ISO with
+    a 64 to 68 ns time constant. R_F, its switch and C_DEC were removed, so
+    the diode node is VBIAS itself, and the DC block went from 2.9 to 2.0 pF.
+    The supply current now settles 144 ns after ENABLE at ss_cold.
+
+A wider R_ISO bypass cost 0.3 dB of gain
+    Tripling the switch across R_ISO (w = 30 with its dummies) took the ss_cold
+    settling below READY at every count, but its junctions and overlaps sit
+    on the M1 gate. The least gain at tt fell by 0.31 dB and the noise figure
+    rose by 0.23 dB, so the switch stays at w = 10 and the default count is 7.
+
 Transmission gates did not help the fast charge at ss_cold
     With 0.84 V terminals at ss_cold the pfet half of a gate is off (390 kohm at
     W = 30). An nfet with its gate at VDD still has 0.86 V of overdrive and
@@ -95,6 +129,14 @@ The reference ran out of compliance at ss_cold
 
 ESD
 ---
+
+The ESD pair missed 1.0 V at the cold corners
+    Sixteen pfets gave 1.033 V above VDD at ss_cold. Each doubling of the
+    pfets buys only about 36 mV, because a fixed body resistance sits in each
+    instance, and a route of 0.25 ohm from the bond pad would have taken 32
+    pfets over the limit. There are now 48 pfets and 8 nfets (0.990 V and
+    0.961 V at ss_cold with 1 ohm of route in the bench), and C_SH is smaller
+    by the capacitance that they add.
 
 The first ESD pair clamped at 1.47 V
     The kit's junction model gives no forward current along the gate edge and

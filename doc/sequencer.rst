@@ -24,7 +24,8 @@ READY               out       Amplifier settled, the receiver may use it
 CLAMP_N             out       Input clamp released (low clamps the input)
 =================== ========= ====================================================
 
-CHARGE_CYCLES is tied off by the integrator. The default tie-off is 6.
+CHARGE_CYCLES is tied off by the integrator. The default tie-off is 7, one
+cycle more than the least count that settles the bias at ss_cold.
 
 Timing
 ------
@@ -33,7 +34,7 @@ We number the rising CLK edges after ENABLE rises (with RST_N high) 1, 2, 3 and
 so on. The synchronised enable rises at edge 2, and at that edge BIAS_ON,
 CLAMP_N and FAST_CHARGE rise together. FAST_CHARGE stays high for
 CHARGE_CYCLES periods, so it falls and READY rises at edge 2 + CHARGE_CYCLES.
-With the default of 6, READY rises at edge 8, which is 140 ns to 160 ns after
+With the default of 7, READY rises at edge 9, which is 160 ns to 180 ns after
 ENABLE, depending on where ENABLE falls in the clock period. With
 CHARGE_CYCLES = 0, READY rises at edge 2 and FAST_CHARGE never rises.
 

@@ -10,79 +10,118 @@ sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import pick_chi  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "chi")
-NOISE_COLUMNS = ["chi", "ls", "lg", "nf_db"]
-AC_COLUMNS = ["chi", "s11_db", "gain_db"]
 
 
 def case(name):
     return os.path.join(CASES, name)
 
 
-def points_of(noise, ac):
-    return pick_chi.summarise(pick_chi.read_table(case(noise), NOISE_COLUMNS),
-                              pick_chi.read_table(case(ac), AC_COLUMNS))
+def points_of(name):
+    return pick_chi.summarise(pick_chi.read_table(case(name)))
 
 
-class ChooseChi(unittest.TestCase):
-    def test_known_answer(self):
-        # chi 0.05 has the least worst NF among matched points; 0.03 has the
-        # least single NF, 0.02 is better still but misses S11 by 0.1 dB
-        best = pick_chi.choose(points_of("noise_ok.txt", "ac_ok.txt"))
-        self.assertAlmostEqual(best["chi"], 0.05)
-        self.assertAlmostEqual(best["nf_max_db"], 2.9)
-        self.assertAlmostEqual(best["s11_max_db"], -7.5)
-        self.assertAlmostEqual(best["gain_min_db"], 10.2)
-        self.assertAlmostEqual(best["ls"], 0.35e-9)
-        self.assertAlmostEqual(best["lg"], 4.2e-9)
+def reversed_copy(name, folder):
+    with open(case(name)) as handle:
+        lines = handle.read().splitlines()
+    path = os.path.join(folder, "reversed.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    return path
 
-    def test_order_of_points(self):
-        points = points_of("noise_ok.txt", "ac_ok.txt")
-        forward = pick_chi.choose(points)
-        backward = pick_chi.choose(list(reversed(points)))
-        self.assertEqual(forward["chi"], backward["chi"])
 
-    def test_worst_is_highest_noise_and_reflection(self):
-        points = {round(point["chi"], 3): point for point in points_of("noise_ok.txt", "ac_ok.txt")}
-        self.assertAlmostEqual(points[0.03]["nf_max_db"], 3.6)
-        self.assertAlmostEqual(points[0.02]["s11_max_db"], -6.9)
-        self.assertAlmostEqual(points[0.07]["gain_min_db"], 9.0)
+class Summary(unittest.TestCase):
+    def test_worst_over_band_and_corners(self):
+        points = {point["chi"]: point for point in points_of("points_ok.txt")}
+        self.assertEqual(sorted(points), [0.02, 0.04, 0.06])
+        low = points[0.02]
+        self.assertAlmostEqual(low["f_match_db"], 3.2)
+        self.assertAlmostEqual(low["nf_max_db"], 4.4)
+        self.assertAlmostEqual(low["s11_max_db"], -8.5)
+        self.assertAlmostEqual(low["gain_min_db"], 10.6)
+        self.assertAlmostEqual(low["corners"]["tt"]["s11_max_db"], -9)
+        self.assertAlmostEqual(low["corners"]["ss_hot"]["gain_min_db"], 10.6)
+        self.assertAlmostEqual(points[0.04]["s11_max_db"], -7.6)
+        self.assertAlmostEqual(points[0.06]["gain_min_db"], 10.5)
 
-    def test_match_bound_is_inclusive_and_signed(self):
-        points = points_of("noise_ok.txt", "ac_ok.txt")
-        self.assertAlmostEqual(pick_chi.choose(points, s11_limit=-7.5)["chi"], 0.05)
-        self.assertAlmostEqual(pick_chi.choose(points, s11_limit=-6.9)["chi"], 0.02)
+    def test_row_order_does_not_matter(self):
+        with tempfile.TemporaryDirectory() as folder:
+            backward = pick_chi.summarise(pick_chi.read_table(reversed_copy("points_ok.txt", folder)))
+        forward = points_of("points_ok.txt")
+        for one, other in zip(forward, backward):
+            for key in ("chi", "f_match_db", "nf_max_db", "s11_max_db", "gain_min_db"):
+                self.assertEqual(one[key], other[key])
+
+
+class Choice(unittest.TestCase):
+    def test_least_f_match_when_it_holds(self):
+        chosen, reason = pick_chi.choose(points_of("points_ok.txt"), s11_bound=-7.5)
+        self.assertAlmostEqual(chosen["chi"], 0.04)
+        self.assertEqual(reason, "least F_match")
+
+    def test_nearest_holding_point_on_a_tie_takes_lower_f_match(self):
+        # 0.04 misses S11 at ss_hot; 0.02 and 0.06 are equally near, 0.06 has the lower F_match
+        chosen, reason = pick_chi.choose(points_of("points_ok.txt"))
+        self.assertAlmostEqual(chosen["chi"], 0.06)
+        self.assertAlmostEqual(chosen["lsh"], 2.5e-9)
+        self.assertIn("nearest chi", reason)
+
+    def test_gain_bound_is_inclusive(self):
+        points = points_of("points_ok.txt")
+        self.assertAlmostEqual(pick_chi.choose(points, gain_bound=10.5)[0]["chi"], 0.06)
+        self.assertAlmostEqual(pick_chi.choose(points, gain_bound=10.55)[0]["chi"], 0.02)
+
+    def test_both_orders_of_points(self):
+        points = points_of("points_ok.txt")
+        for bounds in ({}, {"s11_bound": -7.5}, {"gain_bound": 10.55}):
+            forward = pick_chi.choose(points, **bounds)[0]
+            backward = pick_chi.choose(list(reversed(points)), **bounds)[0]
+            self.assertEqual(forward["chi"], backward["chi"])
+
+    def test_nothing_holds_fails(self):
         with self.assertRaises(pick_chi.SweepError):
-            pick_chi.choose(points, s11_limit=-9.5)
+            pick_chi.choose(points_of("points_ok.txt"), s11_bound=-12)
 
-    def test_no_matched_point_fails(self):
-        with self.assertRaises(pick_chi.SweepError):
-            pick_chi.choose(points_of("noise_ok.txt", "ac_unmatched.txt"))
 
+class BadInput(unittest.TestCase):
     def test_garbled_value_fails(self):
         with self.assertRaises(pick_chi.SweepError):
-            pick_chi.read_table(case("noise_garbled.txt"), NOISE_COLUMNS)
+            pick_chi.read_table(case("points_garbled.txt"))
 
-    def test_short_table_fails(self):
+    def test_short_row_fails(self):
         with self.assertRaises(pick_chi.SweepError):
-            points_of("noise_short.txt", "ac_ok.txt")
+            pick_chi.read_table(case("points_short.txt"))
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(pick_chi.SweepError):
+            points_of("points_missing_corner.txt")
 
     def test_wrong_header_fails(self):
-        with self.assertRaises(pick_chi.SweepError):
-            pick_chi.read_table(case("ac_ok.txt"), NOISE_COLUMNS)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "header.txt")
+            with open(case("points_ok.txt")) as source, open(path, "w") as target:
+                lines = source.read().splitlines()
+                target.write("\n".join([lines[0].replace("s11_db", "s21_db")] + lines[1:]) + "\n")
+            with self.assertRaises(pick_chi.SweepError):
+                pick_chi.read_table(path)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(pick_chi.SweepError):
-                pick_chi.read_table(os.path.join(folder, "absent.txt"), NOISE_COLUMNS)
+                pick_chi.read_table(os.path.join(folder, "absent.txt"))
 
-    def test_command_line(self):
+
+class CommandLine(unittest.TestCase):
+    def test_prints_choice_and_reason(self):
         out = io.StringIO()
         with redirect_stdout(out):
-            self.assertEqual(pick_chi.main([case("noise_ok.txt"), case("ac_ok.txt")]), 0)
-        self.assertIn("chi = 0.0500", out.getvalue())
-        self.assertIn("ls_nh = 0.350", out.getvalue())
+            self.assertEqual(pick_chi.main([case("points_ok.txt")]), 0)
+        self.assertIn("chi = 0.0600", out.getvalue())
+        self.assertIn("lg_nh = 3.200", out.getvalue())
+        self.assertIn("nearest chi", out.getvalue())
+
+    def test_garbled_input_exits_nonzero(self):
         with redirect_stderr(io.StringIO()):
-            self.assertEqual(pick_chi.main([case("noise_garbled.txt"), case("ac_ok.txt")]), 1)
+            self.assertEqual(pick_chi.main([case("points_garbled.txt")]), 1)
 
 
 if __name__ == "__main__":

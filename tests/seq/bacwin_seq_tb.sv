@@ -8,7 +8,7 @@ module bacwin_seq_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       enable = 1'b0;
-    logic [3:0] charge_cycles = 4'd6;
+    logic [3:0] charge_cycles = 4'd7;
     logic       bias_on;
     logic       fast_charge;
     logic       ready;
@@ -156,7 +156,7 @@ module bacwin_seq_tb;
     endtask
 
     real phases[6] = '{0.5, 3.0, 9.5, 10.5, 15.0, 19.5};
-    int  named_counts[5] = '{0, 1, 5, 6, 15};
+    int  named_counts[6] = '{0, 1, 5, 6, 7, 15};
 
     initial begin
         // Power-on reset
@@ -223,7 +223,7 @@ module bacwin_seq_tb;
 
         // Default tie-off and a long idle with CLK running
         scenario = "idle";
-        charge_cycles = 4'd6;
+        charge_cycles = 4'd7;
         cycles(50);
 
         $display("failures = %0d", failures);

@@ -1,0 +1,29 @@
+* One point of the chi sweep: the whole circuit with the input network given by
+* lg_tune, ls_tune and lsh_tune. sizing/chi_sweep.py puts the corner, the cells
+* and these parameters ahead of this text and reads the files that it writes.
+.csparam with_noise={noise_on}
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin lg={lg_tune} ls={ls_tune} lsh={lsh_tune}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* M1's gate capacitance at the operating point, overlap included, for chi
+op
+let cgs_f = abs(@m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs]) + @m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
+echo "cgs_f = $&cgs_f"
+
+ac lin 33 3.2e9 4.8e9
+let s11_db = db(2*v(rfin)/v(emf) - 1)
+let gain_db = db(v(rfout)/v(emf))
+wrdata point_ac.txt s11_db gain_db
+
+if with_noise > 0
+  noise v(rfout) VEMF lin 33 3.2e9 4.8e9
+  setplot noise1
+  let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+  wrdata point_noise.txt nf_db
+end
+.endc
+.end
