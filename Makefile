@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stability wake function compression esd
 GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
 
-.PHONY: all sizing gmid chi plots typical test unit signoff pending crossings clean
+.PHONY: all sizing gmid chi plots layout typical test unit signoff pending crossings clean
 
 all: seq sizing typical
 
@@ -52,12 +52,18 @@ $(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/pick_chi.py $(
 	mv $@.tmp $@
 	cat $@
 
+# drawn blocks, as GDS in build/gds (never committed)
+LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower
+layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+build/gds/%.gds: layout/%.py layout/sky130.py layout/draw.py
+	$(PYTHON) layout/draw.py build/gds $*
+
 # the committed plot, regenerated on request
 plots: gmid
 	$(PYTHON) sizing/plot_gmid.py $(SIZING) doc/gmid.png
 
 # every bench at tt, then the rows of each as one table
-typical: seq
+typical: seq layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/bacwin.toml $$bench --corner tt > /dev/null || exit 1; done
 	@head -2 build/signoff/bacwin.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/bacwin.sim.$$bench/spec/table.md; done
@@ -65,11 +71,11 @@ typical: seq
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: seq
+signoff: seq layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the crossings of the specification's ranges, outside CI (doc/crossings.rst)
-crossings: seq
+crossings: seq layout
 	$(SIGNOFF) run crossings/bacwin_crossings.toml
 
 pending:
