@@ -10,6 +10,8 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 SIZING := build/sizing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stability wake function compression esd
+LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower
+EXTRACTED := $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell).spice)
 GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
 
 .PHONY: all sizing gmid chi plots layout typical test unit signoff pending crossings clean
@@ -43,24 +45,30 @@ $(GMID_TABLES) &: sizing/gmid.sp $(SIZING)/models.spice
 	! grep -iE "error|fatal" $(SIZING)/gmid.log
 	for table in $(GMID_TABLES); do test -s $$table || exit 1; done
 
+# The sweep runs on the drawn blocks as extracted, and on the bias block's schematic.
 chi: $(SIZING)/chi.txt
-$(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice signoff/bacwin.limits.toml
+$(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/chi_cgs.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice signoff/bacwin.limits.toml $(EXTRACTED)
 	mkdir -p $(SIZING)
 	rm -rf $(SIZING)/chi_runs $(SIZING)/chi_points.txt
-	$(PYTHON) sizing/chi_sweep.py $(SIZING)
+	$(PYTHON) sizing/chi_sweep.py $(SIZING) --netlists build/extracted
 	$(PYTHON) sizing/pick_chi.py $(SIZING)/chi_points.txt > $@.tmp
 	mv $@.tmp $@
 	cat $@
 
 # drawn blocks, as GDS in build/gds (never committed)
-LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower
 layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/sky130.py layout/draw.py
 	$(PYTHON) layout/draw.py build/gds $*
 
-# the committed plot, regenerated on request
-plots: gmid
+# capacitance-only extraction of a drawn block, matched against its schematic
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+	test -s $@
+
+# the committed plots, regenerated on request
+plots: gmid layout
 	$(PYTHON) sizing/plot_gmid.py $(SIZING) doc/gmid.png
+	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 
 # every bench at tt, then the rows of each as one table
 typical: seq layout

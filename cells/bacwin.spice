@@ -7,7 +7,7 @@
 .include bacwin_bias.spice
 .include bacwin_follower.spice
 
-.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=3.147n ls=0.250n lsh=2.511n lpk=5.5n
+.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=2.856n ls=0.400n lsh=2.331n lpk=5.5n
 
 * pad protection
 XESD RFIN VDD VSS bacwin_esd
@@ -28,4 +28,8 @@ XBIAS IBIAS BIAS_ON FAST_CHARGE CLAMP_N VBIAS VCAS VFG VGATE VDD VSS bacwin_bias
 
 * output follower
 XFOL OUT RFOUT VFG VBIAS FAST_CHARGE VDD VSS bacwin_follower
+* MF's p-well to deep n-well junction at the drawn p-well (37.985 um2, 24.9 um). The
+* capacitance-only extraction does not give this junction, so it stays here for the
+* schematic and the extracted follower alike.
+XDPW RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=37.985 perim=24.9
 .ends bacwin

@@ -13,12 +13,21 @@ XRISO VBIAS VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
 * fT 29 GHz). The width sets Cgs = 0.24 pF and Cgd = 0.074 pF (op at tt, 5.45 mA, gm 61 mS). Its
 * 5.5 mA buys the gm that the gain at 4.8 GHz needs at the highest gm/ID the match allows; more current
 * at this width lowers gm/ID and, with ID*R_L held by headroom, the gain.
-XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=75 as=75.2 pd=360 ps=365.2
+* Junctions as drawn: two rows of 60 on 0.33 um strips, the outer source strips shared with the dummies.
+XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=49.5 pd=339.6 ps=339.6
 
 * cascode
 * M2 80 x 2.5 um at 27 uA/um (gm/ID table nfet L=0.15: 31 uA/um, gm/ID 9.0), two thirds of M1. A third of M1 left the
 * cascode node swinging at twice the gate, so Cgd Miller and gds of M1 cost 1 dB; drains shared in pairs.
-XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=50 as=50.2 pd=240 ps=245.2
+* Junctions as drawn: one row of 80 on 0.33 um strips, the outer source strips shared with the dummies.
+XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=33 as=33 pd=226.4 ps=226.4
+
+* end dummies
+* One finger at each end of every row, gate and outer strip on VSS. They are real devices
+* here, because Magic gives a dummy with both strips on one net that net's whole junction
+* area again, which put 85 um2 more on D1. Their inner strips are M1's and M2's own.
+XDM1 SRC VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0 as=3.3 pd=0 ps=22.64
+XDM2 D1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0 as=1.65 pd=0 ps=11.32
 
 * load
 * R_L 118 ohm as four 471 ohm strips, so ID*R_L is 0.65 V at tt and M2 keeps 0.54 V at ss_hot.
@@ -33,10 +42,4 @@ XRL4 LD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=0.84
 * 2 pF is 20 ohm at 4 GHz, well under 1/gm of M2
 XCCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* estimated wire loads
-XWOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-XWD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XWG VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XWIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XWSRC SRC VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .ends bacwin_core

@@ -3,8 +3,9 @@
 
 * The drain junctions are the clamp diodes, so only the drains are on the pad.
 * Every device has 1 um fingers with the pad on the inner strips, because the
-* strip ends give the forward current for little capacitance. The pair and C_SH
-* put 307 fF on the pad at tt, which Lsh resonates as part of the input match.
+* strip ends give the forward current for little capacitance. The pair puts
+* 251 fF on the pad at tt, and 383 fF with its wiring as drawn, which Lsh
+* resonates as part of the input match.
 
 * pad to VSS, eight nfets in one p+ guard ring
 * Eight devices of 8 x 1 um hold the pad 0.96 V below VSS at 10 mA, ss_cold,
@@ -70,8 +71,4 @@ XMP45 PAD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=2.32 as=2.61 p
 XMP46 PAD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 XMP47 PAD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 XMP48 PAD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-
-* shunt capacitance of the match, top plate on the pad
-* 56 fF brings the pad node to the 307 fF that the chi sweep was run with.
-XCSH PAD VSS sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 .ends bacwin_esd

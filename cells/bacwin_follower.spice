@@ -25,13 +25,13 @@ XMDP FAST_CHARGE_B FAST_CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 a
 * against 4.5 mS of mixer load at 4.8 GHz, so the follower itself costs about 0.6 dB. MF sits in an isolated
 * p-well (deep n-well to VDD) with its body on OUT, so gmb does not load the
 * output and RFOUT sits one VGS under VFG without body effect.
-XMF VDD GATE OUT OUT sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
+XMF VDD GATE OUT OUT sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=9.9 as=7.92 pd=63.3 ps=50.64 $ junctions as drawn, 0.33 um strips
 
 * current sink, drain OUT on the inner strips
 * 40 x 6 um at L = 0.5 sinks about 3.5 mA from VBIAS (gm/ID table nfet L=0.5:
 * VGS 0.85 V, 14.3 uA/um, gm/gds 90). The long gate cuts the sink's output
 * conductance by a factor of five against L = 0.15, which was 2 mS on OUT.
-XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 ad=60 as=61.74 pd=260 ps=267.16
+XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 ad=39.6 as=43.56 pd=253.2 ps=278.52 $ junctions as drawn, two rows of 20
 
 * VBIAS decoupling
 * Cgd of MS would carry OUT onto VBIAS and make MS a second load of several
@@ -39,15 +39,5 @@ XMS OUT VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 ad=60 as=61.74 p
 * only capacitor on the diode node of the bias, so it is also most of the
 * charge that the reference must deliver at wake-up.
 XCBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* estimated wire loads
-* OUT: p-well to deep n-well junction of MF, about 40 fF
-XCWDNW OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-* IN: met4 route from the core and the Cc top-plate fringe, 3 fF
-XCWIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1.15
-* GATE: Cc bottom plate (met3) to substrate and the gate route, 7 fF
-XCWGATE GATE VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=2.9
-* OUT: source and drain straps and the route to the mixer, 6 fF
-XCWOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=2.46
 
 .ends

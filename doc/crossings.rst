@@ -40,11 +40,12 @@ the locked corner ss_cold.
 Results
 -------
 
-From ``make crossings`` (``signoff run crossings/bacwin_crossings.toml``), on
-the schematic of the four blocks with their estimated wire loads, with the
-input network chosen by the chi sweep (Ls 0.250 nH, Lg 3.147 nH, Lsh 2.511 nH)
-and CHARGE_CYCLES = 7. The run ended SIGNOFF PASS, so no row misses at a
-crossing. The least count that settles is printed by the wake bench
+From ``make crossings`` (``signoff run crossings/bacwin_crossings.toml``), with
+the ESD pair, the core and the follower simulated from their extracted layouts
+and the bias block from its schematic, the input network chosen by the chi
+sweep (Ls 0.400 nH, Lg 2.856 nH, Lsh 2.331 nH) and CHARGE_CYCLES = 7. The run
+took 3 minutes and ended SIGNOFF PASS, so no row misses at a crossing. The
+least count that settles is printed by the wake bench
 (``least_charge_cycles``).
 
 .. list-table::
@@ -57,38 +58,38 @@ crossing. The least count that settles is printed by the wake bench
      - ff_cold_high_rc
    * - Least gain in band
      - at least 10 dB
-     - 16.02 dB
-     - 15.49 dB
-     - 16.76 dB
+     - 15.65 dB
+     - 15.60 dB
+     - 16.60 dB
    * - Greatest S11 in band
      - at most -7 dB
-     - -9.71 dB
-     - -8.96 dB
-     - -9.79 dB
+     - -12.23 dB
+     - -11.12 dB
+     - -12.29 dB
    * - Greatest noise figure in band
      - at most 5.5 dB
      - 3.47 dB
-     - 3.69 dB
+     - 3.74 dB
      - 2.08 dB
    * - Least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 32.9
-     - 46.9
-     - 33.7
+     - 24.9
+     - 32.7
+     - 23.8
    * - Greatest Rollett delta
      - at most 1
-     - 0.687
-     - 0.694
-     - 0.655
+     - 0.750
+     - 0.790
+     - 0.684
    * - Supply current in power-down
      - at most 2 uA
-     - 0.0026 uA
-     - 0.0010 uA
-     - 0.0009 uA
+     - 0.0041 uA
+     - 0.0023 uA
+     - 0.0024 uA
    * - Enable to READY, current settled
      - at most 200 ns
      - 180.39 ns
-     - 180.42 ns
+     - 180.43 ns
      - 180.38 ns
    * - Least CHARGE_CYCLES that settles
      -
@@ -97,10 +98,12 @@ crossing. The least count that settles is printed by the wake bench
      - 4
    * - Supply current on
      -
-     - 8.95 mA
-     - 9.52 mA
-     - 9.24 mA
+     - 9.13 mA
+     - 9.11 mA
+     - 9.46 mA
 
 The mismatch samples and the ESD bench were not run at the crossings. The
 ESD bench is a DC run on the pair alone, whose worst corners are the locked
-cold ones.
+cold ones. Before the blocks were drawn the same run on the schematic, with
+estimated wire loads and the first chi (Ls 0.25 nH), also passed, with a least
+gain of 15.49 dB and a worst S11 of -8.96 dB, both at ss_hot_low_rc.

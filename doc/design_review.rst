@@ -324,7 +324,9 @@ in this table are from those sweeps and only size the change.
        worst in-band noise figure at tt, or at the nearest point whose S11
        and gain hold at every corner. The sweeps put Ls near 0.25 nH
        (chi about 0.04) and Lg near 3.1 nH, with S11 about -10 dB at the
-       worst corner.
+       worst corner. Once the blocks were drawn, the pair's wiring put 136 fF
+       more on the pad, so C_SH was removed and the sweep now runs on the
+       extracted blocks, where it puts Ls at 0.40 nH (chi 0.060).
      - chi sweep table; s11, nf, gain and stability rows
    * - A10
      - serious

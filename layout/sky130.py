@@ -98,12 +98,15 @@ class Row:
 
 
 def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=True, bus_w=0.5,
-            drain_up=True, gate_bars=("top", "bottom")):
+            drain_up=True, gate_bars=("top", "bottom"), dummy_to_source=True):
     """A row of fingers on one diffusion, sources on the even strips and drains on the odd ones.
 
     Poly bars above and below the diffusion join the gates, each under a li bus with its contacts. The
     drain strips rise in met1 across the upper gate bus to a met1 bus, the source strips fall to one
-    below. An end dummy on each side has its gate and both strips on the source.
+    below. An end dummy on each side has its gate tied to its outer strip, which joins the source bus
+    unless dummy_to_source is false. Then the outer strips are left in li for the caller to tie to
+    the body, because Magic gives a device with both strips on one net the whole net's junction area
+    a second time.
     """
     row = Row()
     w, l = finger_w, length
@@ -163,6 +166,8 @@ def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=Tr
         cx0, cx1 = centre - 0.085, centre + 0.085
         layout.cuts("licon", cx0, y0 + 0.06, cx1, y0 + w - 0.06)
         layout.rect("li", cx0, y0 - 0.02, cx1, y0 + w + 0.02)
+        if role == "dummy" and not dummy_to_source:
+            continue
         layout.cuts("mcon", cx0, y0, cx1, y0 + w)
         up = (role == "d") == drain_up
         if up:

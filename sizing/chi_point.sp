@@ -9,15 +9,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* M1's gate capacitance at the operating point, overlap included, for chi
-op
-let cgs_f = abs(@m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs]) + @m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
-echo "cgs_f = $&cgs_f"
-
 ac lin 33 3.2e9 4.8e9
 let s11_db = db(2*v(rfin)/v(emf) - 1)
 let gain_db = db(v(rfout)/v(emf))
 wrdata point_ac.txt s11_db gain_db
+
+* the source, pad and core side of Lg, from which the sweep retunes Lg and Lsh
+let emf_re = real(v(emf))
+let emf_im = imag(v(emf))
+let rfin_re = real(v(rfin))
+let rfin_im = imag(v(rfin))
+let in_re = real(v(x1.in))
+let in_im = imag(v(x1.in))
+wrdata point_nodes.txt emf_re emf_im rfin_re rfin_im in_re in_im
 
 if with_noise > 0
   noise v(rfout) VEMF lin 33 3.2e9 4.8e9

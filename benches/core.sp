@@ -1,0 +1,43 @@
+Bacwin core alone: gain at 4.8 GHz from a 50 ohm source through Lg to OUT
+.include cells/bacwin_inductor.spice
+.include cells/bacwin_core.spice
+
+* supply, and the core's share of it through the load inductor
+VDD vdd 0 {vdd}
+VLD vdd vdd_core 0
+XLPK vdd_core ld bacwin_inductor l=5.5n
+
+* source, bond pad, Lg and Ls as the top level has them
+VEMF emf 0 dc 0 ac 1
+RSRC emf pad 50 noisy=0
+CPAD pad 0 80f
+XLG pad in bacwin_inductor l=3.147n
+XLS src 0 bacwin_inductor l=0.25n
+
+* bias diode at 1:60 of M1, fed with 100 uA
+IREF vdd vbias 100u
+XMREF vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16
+
+* cascode gate, 1.31 V at 1.8 V
+RCTOP vdd vcas 5k
+RCBOT vcas 0 13.4k
+
+* follower input
+CFOL out 0 45f
+
+X1 in src out ld vbias vgate vcas vdd 0 bacwin_core
+
+.control
+op
+let core_ma = i(vld)*1e3
+let out_dc = v(out)
+let d1_dc = v(x1.d1)
+echo "core_ma = $&core_ma"
+echo "out_dc_v = $&out_dc"
+echo "d1_dc_v = $&d1_dc"
+
+ac lin 1 4.8e9 4.8e9
+let gain_4g8 = db(v(out)/v(emf))
+echo "gain_4g8_db = $&gain_4g8"
+.endc
+.end

@@ -1,0 +1,178 @@
+"""Layout of bacwin_core, the cascode amplifier core."""
+from sky130 import Layout, mim, mos_row, res_high_po, tap_ring
+
+FINGER_W = 2.5
+GATE_L = 0.15
+RL_PITCH = 2.0
+
+
+def row_width(fingers):
+    """Diffusion length of a mos_row with end dummies."""
+    return (fingers + 3) * 0.33 + (fingers + 2) * GATE_L
+
+
+def tap_strip(layout, x0, y0, x1, y1):
+    """A substrate tap strip in tap and li, contacted along its length."""
+    layout.rect("tap", x0, y0, x1, y1)
+    layout.rect("li", x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        layout.cuts("licon", x0 + 0.08, y0 + 0.06, x1 - 0.08, y1 - 0.06)
+    else:
+        layout.cuts("licon", x0 + 0.06, y0 + 0.25, x1 - 0.06, y1 - 0.25)
+    layout.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
+def gate_pad(layout, x0, x1, y_row):
+    """A met1 pad at an end of the lower li gate bus of a row at y_row, with an mcon and a via to the strap."""
+    layout.rect("met1", x0, y_row - 0.405, x1, y_row - 0.145)
+    layout.rect("mcon", x1 - 0.23, y_row - 0.36, x1 - 0.06, y_row - 0.19)
+    layout.rect("via", x0 + 0.1, y_row - 0.35, x0 + 0.25, y_row - 0.2)
+
+
+def gate_bus(layout, rows, x0, x1, y_row):
+    """The lower li gate bus of the rows at y_row, strapped in met2.
+
+    The li bus alone would put hundreds of ohms in series with the gate, so it is widened down to the
+    source strips' ends and tied to the met2 strap under every fourth drain strip, where the drain's
+    met1 stops short of the bus. Every fourth keeps the li's share of M1's gate resistance under an
+    ohm, at a quarter of the islands' coupling to the sources.
+    """
+    layout.rect("li", x0, y_row - 0.55, x1, y_row - 0.19)
+    layout.rect("met2", x0, y_row - 0.47, x1, y_row - 0.13)
+    for row in rows:
+        drains = [strip for strip in row.strips if strip[2] == "d"]
+        for strip_x0, strip_x1, _ in drains[1::4]:
+            centre = (strip_x0 + strip_x1) / 2
+            layout.rect("met1", centre - 0.2, y_row - 0.455, centre + 0.2, y_row - 0.19)
+            layout.rect("mcon", centre - 0.085, y_row - 0.41, centre + 0.085, y_row - 0.24)
+            layout.rect("via", centre - 0.075, y_row - 0.4, centre + 0.075, y_row - 0.25)
+
+
+def stack_to_met4(layout, x0, y0, x1, y1):
+    """met2 down to an island of met3 and up to met4, for a MIM's top plate."""
+    layout.rect("met2", x0, y0, x1, y1)
+    layout.cuts("via2", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    layout.rect("met3", x0, y0, x1, y1)
+    layout.cuts("via3", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    layout.rect("met4", x0, y0, x1, y1)
+
+
+def draw():
+    layout = Layout("bacwin_core")
+
+    # M1, two rows of 60 fingers with a tap strip between them
+    m1_left = mos_row(layout, "n", 0.0, 0.0, FINGER_W, GATE_L, 60, dummy_to_source=False)
+    gap_x0 = m1_left.strips[-1][1]
+    m1_right = mos_row(layout, "n", gap_x0 + 1.14, 0.0, FINGER_W, GATE_L, 60, dummy_to_source=False)
+    m1_x1 = m1_right.strips[-1][1]
+    middle = (gap_x0 + m1_right.strips[0][0]) / 2
+    top = FINGER_W
+
+    # SRC: both source buses joined and widened
+    layout.rect("met1", 0.0, -1.6, m1_x1, -0.6)
+
+    # VGATE: one li bus under both rows, strapped in met2 and met3
+    gate_bus(layout, (m1_left, m1_right), -0.8, m1_x1 + 0.8, 0.0)
+    gate_pad(layout, -0.8, -0.1, 0.0)
+    gate_pad(layout, middle - 0.3, middle + 0.3, 0.0)
+    gate_pad(layout, m1_x1 + 0.1, m1_x1 + 0.8, 0.0)
+
+    # M2 right above M1, its source bus on M1's drain bus, which is D1
+    m2_x0 = round((m1_x1 - row_width(80)) / 2, 2)
+    m2_y0 = top + 1.7
+    m2 = mos_row(layout, "n", m2_x0, m2_y0, FINGER_W, GATE_L, 80, dummy_to_source=False)
+    m2_x1 = m2.strips[-1][1]
+    layout.rect("met1", 0.0, top + 0.6, m1_x1, top + 1.1)
+
+    # VCAS: M2's gate bus, strapped in met2 and tapped at both ends
+    gate_bus(layout, (m2,), m2_x0 - 0.8, m2_x1 + 0.8, m2_y0)
+    gate_pad(layout, m2_x0 - 0.8, m2_x0 - 0.1, m2_y0)
+    gate_pad(layout, m2_x1 + 0.1, m2_x1 + 0.8, m2_y0)
+
+    # R_L: four strips and a dummy at each end, right above M2's drain bus (OUT)
+    out_y0, out_y1 = m2.top_bus[1], m2.top_bus[3]
+    rl_y0 = out_y1 + 0.15
+    centre = m1_x1 / 2
+    heads = []
+    for index in range(6):
+        x = centre + (index - 2.5) * RL_PITCH
+        upper, bottom = res_high_po(layout, x, rl_y0, 1.41, 0.84)
+        if index in (0, 5):
+            # the dummy is shorted by met1 over its whole length and tied to LD
+            layout.rect("met1", bottom[0], bottom[1], bottom[2], upper[3])
+        else:
+            layout.rect("met1", bottom[0], out_y0, bottom[2], bottom[1] + 0.1)
+        heads.append((bottom, upper))
+    # one implant and marker over the whole array, so no gaps fall between the strips
+    rpm = (heads[0][0][0] - 0.25, rl_y0 - 0.2, heads[-1][0][2] + 0.25, heads[0][1][3] + 0.23)
+    layout.rect("rpm", *rpm)
+    layout.rect("psdm", *rpm)
+    ld_y0 = heads[0][1][3] - 0.5
+    layout.rect("met1", heads[0][1][0], ld_y0, heads[-1][1][2], ld_y0 + 0.5)
+
+    # substrate ring and the tap strip between M1 and M2
+    inner = (-1.1, -1.9, m1_x1 + 1.1, ld_y0 + 1.4)
+    ring = tap_ring(layout, "p", *inner)
+    tap_strip(layout, inner[0], top + 0.6, inner[2], top + 0.94)
+    tap_strip(layout, middle - 0.17, 0.0, middle + 0.17, top + 0.6)
+
+    # end dummies: their outer strips and gates on VSS, in li to the ring or the middle strip
+    def centre_of(strip):
+        return (strip[0] + strip[1]) / 2
+    layout.rect("li", inner[0], 0.9, centre_of(m1_left.strips[0]), 1.2)
+    layout.rect("li", centre_of(m1_left.strips[-1]) - 0.085, 0.9, middle, 1.2)
+    layout.rect("li", middle, 0.9, centre_of(m1_right.strips[0]) + 0.085, 1.2)
+    layout.rect("li", centre_of(m1_right.strips[-1]) - 0.085, 0.9, inner[2], 1.2)
+    layout.rect("li", inner[0], m2_y0 + 0.9, centre_of(m2.strips[0]), m2_y0 + 1.2)
+    layout.rect("li", centre_of(m2.strips[-1]) - 0.085, m2_y0 + 0.9, inner[2], m2_y0 + 1.2)
+
+    # R_ISO beside the ring, its lower head on the VGATE strap
+    riso_x = ring[0] - 1.3
+    riso_top, _ = res_high_po(layout, riso_x, -1.0, 0.35, 4.0)
+    layout.rect("met1", riso_x - 0.16, -0.42, riso_x + 0.16, -0.13)
+    layout.rect("via", riso_x - 0.075, -0.35, riso_x + 0.075, -0.2)
+    layout.rect("met2", riso_x - 0.2, -0.47, -0.8, -0.13)
+
+    # the met3 strap carries VGATE along the rows from the DC block at the left end
+    layout.rect("met3", riso_x - 0.35, -1.2, m1_x1 + 0.8, -0.13)
+    via2_x = [riso_x + 0.6] + [(x0 + x1) / 2 for x0, x1, role in m1_left.strips[3::8] + m1_right.strips[3::8]]
+    for x in via2_x:
+        layout.rect("via2", x - 0.1, -0.4, x + 0.1, -0.2)
+
+    # DC block below the left half, VGATE on its top plate
+    cap_top = ring[1] - 2.8
+    cdc_x0 = riso_x - 0.5
+    cdc_top, cdc_bottom = mim(layout, cdc_x0, cap_top - 31.6, 31.6, 31.6)
+    layout.rect("met3", riso_x - 0.35, -3.4, riso_x + 0.35, -0.13)
+    layout.cuts("via3", riso_x - 0.23, -3.28, riso_x + 0.23, -2.82)
+    layout.rect("met4", riso_x - 0.35, cdc_top[3] - 0.5, riso_x + 0.35, -2.7)
+
+    # cascode decoupling below the right half, VSS on its bottom plate
+    ccas_x0 = cdc_bottom[2] + 2.0
+    ccas_top, ccas_bottom = mim(layout, ccas_x0 + 0.2, cap_top - 32.0, 32.0, 32.0)
+    vcas_x = ring[2] + 0.7
+    layout.rect("met2", m2_x1 + 0.8, m2_y0 - 0.42, vcas_x + 0.2, m2_y0 - 0.13)
+    layout.rect("met2", vcas_x - 0.2, -3.4, vcas_x + 0.2, m2_y0 - 0.13)
+    stack_to_met4(layout, vcas_x - 0.35, -3.4, vcas_x + 0.35, -2.7)
+    layout.rect("met4", ccas_top[2] - 0.5, ccas_top[3] - 0.5, vcas_x + 0.35, -2.7)
+    vss_x = (ccas_bottom[0] + ccas_bottom[2]) / 2
+    layout.rect("met3", vss_x - 2.0, ccas_bottom[3] - 0.5, vss_x + 2.0, ring[1] - 0.2)
+    layout.rect("met1", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] + 0.1)
+    layout.via("met1", "met3", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] - 0.2)
+
+    # VDD has no device in the core; a met1 stub carries its label
+    vdd_y = ring[3] + 0.6
+    layout.rect("met1", centre - 5.0, vdd_y, centre + 5.0, vdd_y + 0.5)
+
+    # ports
+    layout.label("met1", "VDD", centre, vdd_y + 0.25)
+    layout.label("met1", "VSS", ring[0] + 0.17, (ring[1] + ring[3]) / 2)
+    layout.label("met1", "SRC", middle, -1.1)
+    layout.label("met1", "OUT", centre, (out_y0 + out_y1) / 2)
+    layout.label("met1", "LD", centre, ld_y0 + 0.25)
+    layout.label("met1", "VBIAS", riso_x, (riso_top[1] + riso_top[3]) / 2)
+    layout.label("met4", "VGATE", (cdc_top[0] + cdc_top[2]) / 2, (cdc_top[1] + cdc_top[3]) / 2)
+    layout.label("met3", "IN", cdc_bottom[0] + 0.1, (cdc_bottom[1] + cdc_bottom[3]) / 2)
+    layout.label("met4", "VCAS", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2)
+    layout.label("met1", "D1", 5.0, top + 0.85, pin=False)
+    return layout
