@@ -143,6 +143,79 @@ The first ESD pair clamped at 1.47 V
     puts a fixed body resistance on every instance. Devices of 1 um fingers,
     six nfets and sixteen pfets, clamp at 0.95 V at tt for about 100 fF.
 
+Layout
+------
+
+Magic counted the dummies' junctions twice
+    An end dummy with both strips on one net was given that net's whole
+    junction area on top of the area that the real fingers already carried,
+    which put 85 um2 more on D1 and 54 um2 more on SRC of the extracted core,
+    0.5 dB of gain at tt. The dummies now have their outer strip and gate on
+    VSS, so they are real devices (XDM1, XDM2 in the core's schematic) and
+    the areas come out once.
+
+The pad wiring of the ESD pair came to 136 fF
+    The first cut ran met1 drain strips beside the gates and across a gate bar,
+    which Magic charged at about 5.4 fF a pfet, 241 fF in all. The drains now
+    leave in li past the gate ends and there is no upper gate bar, which left
+    136 fF, most of it the li drain strips beside the gates. With C_SH the pad
+    node came to 444 fF against the 307 fF that the match was tuned for, so
+    C_SH was removed (383 fF without it) and the chi sweep now runs on the
+    extracted blocks.
+
+The extracted core missed S11 at ff_hot
+    With the core alone extracted and the inductors of the schematic sweep,
+    S11 was -6.9 dB at ff_hot. The 33 fF from VGATE to VSS and the 18 fF from
+    IN to VSS were worth 0.7 and 0.6 dB there. The chi sweep retunes Lg and
+    Lsh on the extracted blocks, which brought S11 to -12.1 dB at the worst
+    corner.
+
+The sweep's tuner fell into two families of solutions
+    Nelder-Mead from one start point found Lg near 2.9 nH at the two lowest
+    Ls and near 2.3 nH above them, so F_match jumped between neighbouring
+    points and the fallback picked the worst point of the second family. One
+    run at tt now gives the core's impedance behind Lg and the pad's
+    admittance, and Lg and Lsh are placed by calculation over a 20 pH grid and
+    refined. The split reproduces the run's S11 to 1e-6 dB.
+
+A gate bus in li alone had tens of ohms
+    M1's lower li gate bus would have put about 40 ohm in series with the gate,
+    which the capacitance-only extraction does not see. It is strapped in met1,
+    met2 and met3 every fourth drain strip, about 2 ohm for 9 fF on VGATE.
+
+Resistor heads swapped
+    res_high_po returns its heads top first; reading them bottom first shorted
+    OUT to LD and VBIAS to VGATE in LVS.
+
+Implant and marker gaps between neighbouring devices
+    Each R_L strip's own rpm and psdm, and the per-device implants of the ESD
+    rows, left gaps of 0.15 to 0.19 um (rpm.2, psdm.1, nsdm.1). One implant
+    and marker now cover each array.
+
+Tap strips that crossed
+    A vertical tap strip laid over a horizontal one put contacts on top of
+    each other (licon.2, ct.1). The vertical strip now stops at the horizontal
+    one's edge, or the link is made in met1.
+
+A row of MS was open
+    The upper row of MS reached VSS only through the substrate, because its
+    tap strip was not joined in metal to the lower one. A met1 strap joins
+    them.
+
+The follower's p-well junction is not extracted
+    Magic gives only a fixed area term from the p-well to the deep n-well,
+    4.6 fF, while the kit's junction model gives 17.6 fF at 1 V for the drawn
+    38 um2. The top level carries the kit's diode at the drawn area and
+    perimeter, which counts the small area term twice.
+
+Extracted blocks are slow to simulate
+    The extracted ESD pair has one device a finger, 832 in all, and the core
+    over 200. The function transient went from about 10 s to about 7 min a
+    corner, and the wake bench from 3 s to 2.5 min, so a whole run of
+    signoff/bacwin.toml takes about 18 minutes. Longer fingers would cut the
+    ESD count, but 4 um fingers raised the pad to 1.026 V above VDD at
+    ss_cold, because the forward current comes from the strip ends.
+
 Benches and tools
 -----------------
 
