@@ -33,12 +33,12 @@ kit's junction model at the drawn area in the top level.
 
 ## Results
 
-The figures below are from `signoff run signoff/bacwin.toml` on the final
-circuit, with the ESD pair, the core and the follower simulated from their
-extracted layouts (capacitance only) and the bias block from its schematic;
-signoff prints such rows as met "on the schematic" because one block is still a
-schematic. The run ends SIGNOFF OPEN, and the items that it does not meet are
-in `signoff/pending`.
+The figures below are from `signoff run signoff/bacwin.toml` in the CI run on
+a clean clone, with the ESD pair, the core and the follower simulated from
+their extracted layouts (capacitance only) and the bias block from its
+schematic; signoff prints such rows as met "on the schematic" because one block
+is still a schematic. The run ends SIGNOFF OPEN, and the items that it does not
+meet are in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -91,6 +91,14 @@ off its match. The least CHARGE_CYCLES is the least count for which the supply
 current stays within 2% from READY on, as the wake bench prints it. The
 default of 7 leaves one cycle at ss_cold, where the extracted blocks need 6.
 
+The CI run on a clean clone (`.ci/run`) took 20 minutes of wall time on 8
+cores for `make test` (1200 s), of which `signoff run signoff/bacwin.toml`
+took about 18 minutes: 694 s for the rows and 397 s for the planted faults,
+which rerun the wake and ac benches at every corner. Its longest single bench
+run is the function transient on the extracted blocks, about 8 minutes at
+ss_hot. The chi sweep takes about a minute, and each drawn block's own
+configuration a few seconds.
+
 ## Noise match
 
 Ls is chosen by the resonance factor chi = omega*Ls*omega*Cgs (Lerdworatawee
@@ -116,16 +124,16 @@ gave:
 | 0.0225 | 0.150 | 2.257 | 2.071 | 3.04 dB | 3.75 dB | -7.67 dB | 16.01 dB |
 | 0.0300 | 0.200 | 2.428 | 2.175 | 2.96 dB | 3.65 dB | -8.70 dB | 15.66 dB |
 | 0.0375 | 0.250 | 2.540 | 2.215 | 2.93 dB | 3.62 dB | -9.67 dB | 15.34 dB |
-| 0.0450 | 0.300 | 2.641 | 2.245 | 2.92 dB | 3.68 dB | -10.62 dB | 15.03 dB |
-| 0.0525 | 0.350 | 2.748 | 2.286 | 2.91 dB | 3.75 dB | -11.40 dB | 14.72 dB |
-| 0.0563 | 0.375 | 2.802 | 2.308 | 2.91 dB | 3.79 dB | -11.75 dB | 14.56 dB |
-| **0.0600** | **0.400** | **2.856** | **2.331** | **2.91 dB** | **3.83 dB** | **-12.07 dB** | **14.41 dB** |
-| 0.0638 | 0.425 | 2.911 | 2.355 | 2.94 dB | 3.87 dB | -12.36 dB | 14.27 dB |
-| 0.0675 | 0.450 | 2.966 | 2.379 | 2.98 dB | 3.92 dB | -12.62 dB | 14.12 dB |
+| 0.0449 | 0.300 | 2.641 | 2.245 | 2.92 dB | 3.68 dB | -10.62 dB | 15.03 dB |
+| 0.0524 | 0.350 | 2.748 | 2.286 | 2.91 dB | 3.75 dB | -11.40 dB | 14.72 dB |
+| 0.0562 | 0.375 | 2.802 | 2.308 | 2.91 dB | 3.79 dB | -11.75 dB | 14.56 dB |
+| **0.0599** | **0.400** | **2.856** | **2.331** | **2.91 dB** | **3.83 dB** | **-12.07 dB** | **14.41 dB** |
+| 0.0637 | 0.425 | 2.911 | 2.355 | 2.94 dB | 3.87 dB | -12.36 dB | 14.27 dB |
+| 0.0674 | 0.450 | 2.966 | 2.379 | 2.98 dB | 3.92 dB | -12.62 dB | 14.12 dB |
 
 The table shows ten of the sweep's 15 points. The chosen chi (in bold) is the
 F_match minimum itself, which holds S11 and gain at every corner, so no
-fallback was needed. F_match is flat within 0.01 dB from chi = 0.05 to 0.06,
+fallback was needed. F_match is flat within 0.01 dB from chi = 0.052 to 0.060,
 and the minimum is taken at its least value. Towards low chi the noise figure
 rises again and S11 at the corners gets worse. On the schematic with estimated wire
 loads, before the blocks were drawn, the same sweep put the minimum at
