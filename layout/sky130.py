@@ -1,5 +1,4 @@
 """SKY130 layers and the shapes of the devices that the drawn blocks use."""
-import math
 
 import gdstk
 
@@ -110,7 +109,6 @@ def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=Tr
     """
     row = Row()
     w, l = finger_w, length
-    pitch = l + sd
     count = fingers + 1 + (2 if dummies else 0)
     implant = "nsdm" if kind == "n" else "psdm"
     x = x0

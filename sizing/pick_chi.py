@@ -120,7 +120,7 @@ def main(argv=None):
         print(f"{point['chi']:7.4f} {point['ls'] * 1e9:6.3f} {point['lg'] * 1e9:6.3f} {point['lsh'] * 1e9:7.3f} "
               f"{point['f_match_db']:11.2f} {point['nf_max_db']:7.2f} {point['s11_max_db']:8.2f} "
               f"{point['gain_min_db']:9.2f}{mark}")
-    print(f"NF, S11 and gain are worst in band and over the corners; F_match is the worst in band at tt")
+    print("NF, S11 and gain are worst in band and over the corners; F_match is the worst in band at tt")
     print(f"reason: {reason}")
     print(f"chi = {chosen['chi']:.4f}")
     print(f"ls_nh = {chosen['ls'] * 1e9:.3f}")
