@@ -27,7 +27,7 @@ let cycle_first = floor((enable_at - first_edge)/period)
 let cycle_ready = floor((t_ready - first_edge)/period)
 let ready_cycles = cycle_ready - cycle_first
 
-* final on current, read 310 ns after READY (more than five R_F*C_DEC)
+* final on current, read 250 ns after READY, about twenty R_ISO*(Cdc+Cgs)
 meas tran idd_final avg idd from=560n to=600n
 
 * last time the supply current lies outside 2% of its final value
@@ -92,7 +92,7 @@ echo "ready_cycles_5 = $&ready_cycles_5"
 
 * Least count that settles: the supply current stays within 2% of its final
 * value from 1 ns after READY, which leaves out the switching of READY itself,
-* to 60 ns after it. Counts are tried upwards from 0 and the search stops at 8.
+* to 80 ns after it. Counts are tried upwards from 0 and the search stops at 8.
 setplot const
 let count = 0
 let least_count = -1

@@ -13,7 +13,7 @@
 XESD RFIN VDD VSS bacwin_esd
 
 * input match and degeneration
-* Lsh resonates the pad, the ESD pair and C_SH near 4 GHz, so the input is a
+* Lsh resonates the pad and the ESD pair near 4 GHz, so the input is a
 * second-order match. It also gives the pad a DC path to VSS.
 XLSH RFIN VSS bacwin_inductor l={lsh}
 XLG RFIN IN bacwin_inductor l={lg}

@@ -58,7 +58,7 @@ XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 0.42 V
 XGP VFG CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against R_B
 
 * clamps
-XK2 VBIAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties C_DEC in a few ns
+XK2 VBIAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties VBIAS and the follower's 2 pF in a few ns
 XK3 VGATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the M1 gate in a few ns
 XK4 VCAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the VCAS decoupling in a few ns
 XK5 VFG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
