@@ -1,0 +1,1 @@
+"""Noise model of the Bacwin LNA: noisy two-port analysis against ngspice .noise."""

@@ -1,0 +1,183 @@
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+import skrf as rf
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import paper  # noqa: E402
+from model.bacwin import Model, least, worst_in_band  # noqa: E402
+from model.circuit import BOLTZMANN, ModelError, Netlist, noise_factor  # noqa: E402
+from model.inputs import Inputs  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+FREQUENCY = rf.Frequency(3.2, 4.8, 3, "GHz")
+
+
+def db(factor):
+    return 10 * np.log10(factor)
+
+
+def device_matrices(gm, gds, cgs):
+    """Conductance and capacitance matrices (d, g, s, b) of a device with Cgs alone."""
+    conductance = np.zeros((4, 4))
+    conductance[0] = [gds, gm, -(gm + gds), 0]
+    conductance[2] = -conductance[0]
+    capacitance = np.zeros((4, 4))
+    capacitance[1, 1] = capacitance[2, 2] = cgs
+    capacitance[1, 2] = capacitance[2, 1] = -cgs
+    return conductance, capacitance
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_noiseless_two_port_is_0_db(self):
+        netlist = Netlist(FREQUENCY, 290.0)
+        netlist.capacitor("a", "b", 1e-12)
+        netlist.capacitor("b", "0", 0.3e-12)
+        np.testing.assert_allclose(db(noise_factor(netlist.two_port("a", "b"))), 0.0, atol=1e-9)
+
+    def test_series_resistor(self):
+        for resistance in (25.0, 100.0):
+            netlist = Netlist(FREQUENCY, 290.0)
+            netlist.resistor("a", "b", resistance)
+            np.testing.assert_allclose(noise_factor(netlist.two_port("a", "b")), 1 + resistance / 50.0, rtol=1e-6)
+
+    def test_matched_attenuator(self):
+        # 50 ohm T pad of loss L: F = L at 290 K, and 1 + (L - 1) T / 290 at another temperature
+        for loss in (2.0, 4.0):
+            k = np.sqrt(loss)
+            series, shunt = 50.0 * (k - 1) / (k + 1), 50.0 * 2 * k / (loss - 1)
+            for temperature in (290.0, 358.15):
+                netlist = Netlist(FREQUENCY, temperature)
+                netlist.resistor("a", "m", series)
+                netlist.resistor("m", "0", shunt)
+                netlist.resistor("m", "b", series)
+                expected = 1 + (loss - 1) * temperature / 290.0
+                np.testing.assert_allclose(noise_factor(netlist.two_port("a", "b")), expected, rtol=1e-6)
+
+    def test_common_gate_stage(self):
+        # common-gate lecture notes: F = 1 + gamma + 4 Rs/Rp with gm = 1/Rs
+        for gamma, load in ((2 / 3, 1000.0), (2.0, 400.0)):
+            gm = 1 / 50.0
+            conductance, capacitance = device_matrices(gm, 1e-7, 0.0)
+            psd = 4 * BOLTZMANN * 290.0 * gamma * gm * np.ones(3)
+            netlist = Netlist(FREQUENCY, 290.0)
+            netlist.device(["out", "0", "in", "0"], conductance, capacitance, psd, None)
+            netlist.resistor("out", "0", load)
+            np.testing.assert_allclose(noise_factor(netlist.two_port("in", "out")),
+                                       1 + gamma + 4 * 50.0 / load, rtol=1e-4)
+
+
+class PaperEquations(unittest.TestCase):
+    gm, alpha, gamma, delta = 0.05, 0.8, 2.5, 5.0
+    omega = 2 * np.pi * 4e9
+
+    def stage(self, ratio, chi):
+        cgs = self.gm / (self.omega / ratio)
+        return self.gm / self.alpha, cgs, chi / (self.omega * cgs)
+
+    def test_closed_forms_against_matrix(self):
+        for c in (0.395j, 0.0):
+            for chi in (0.0, 0.06, 0.3):
+                gd0, cgs, xs = self.stage(0.1, chi)
+                matrix = paper.correlation_matrix(self.gm, gd0, cgs, np.array([self.omega]), xs,
+                                                  self.gamma, self.delta, c, 290.0, cascode=False)
+                fmin, rn, yopt = paper.noise_parameters(matrix, 290.0)
+                fmin_closed, rn_closed, yopt_closed = paper.closed_form(self.gm, gd0, cgs, self.omega, xs,
+                                                                        self.gamma, self.delta, c)
+                self.assertAlmostEqual(float(db(fmin[0])), float(db(fmin_closed)), delta=0.01)
+                self.assertAlmostEqual(float(rn[0] / rn_closed), 1.0, delta=0.01)
+                self.assertAlmostEqual(float(abs(yopt[0] / yopt_closed - 1)), 0.0, delta=0.01)
+
+    def test_scikit_rf_reads_the_matrix_as_the_paper(self):
+        gd0, cgs, xs = self.stage(0.1, 0.06)
+        matrix = paper.correlation_matrix(self.gm, gd0, cgs, FREQUENCY.w, xs, self.gamma, self.delta, 0.395j, 290.0)
+        network = rf.Network(frequency=FREQUENCY, s=np.zeros((3, 2, 2)), z0=50)
+        network.noise = matrix
+        network.noise_freq = FREQUENCY
+        fmin, rn, yopt = paper.noise_parameters(matrix, 290.0)
+        # scikit-rf's Boltzmann constant is the older CODATA value
+        np.testing.assert_allclose(network.nfmin, fmin, rtol=1e-6)
+        np.testing.assert_allclose(network.rn, rn, rtol=1e-6)
+        np.testing.assert_allclose(network.y_opt, yopt, rtol=1e-6)
+
+    def test_circuit_device_against_closed_forms(self):
+        # the model's device with Ls, no correlation, typed-in coefficients
+        for chi in (0.03, 0.3):
+            gd0, cgs, xs = self.stage(0.05, chi)
+            frequency = rf.Frequency.from_f([self.omega / (2 * np.pi)], unit="Hz")
+            conductance, capacitance = device_matrices(self.gm, 1e-9, cgs)
+            drain = paper.drain_noise_psd(290.0, self.gamma, gd0) * np.ones(1)
+            gate = paper.gate_noise_psd(290.0, self.delta, self.omega, cgs, gd0) * np.ones(1)
+            netlist = Netlist(frequency, 290.0)
+            netlist.device(["d", "g", "s", "0"], conductance, capacitance, drain, gate)
+            netlist.impedance("s", "0", 1j * xs, noise=None)
+            netlist.impedance("d", "0", 50.0, noise=None)
+            network = netlist.two_port("g", "d")
+            fmin, rn, yopt = paper.closed_form(self.gm, gd0, cgs, self.omega, xs, self.gamma, self.delta, 0)
+            self.assertAlmostEqual(float(db(network.nfmin[0])), float(db(fmin)), delta=0.01)
+            for source in (yopt, 1 / 50.0, 0.02 - 0.01j):
+                self.assertAlmostEqual(float(db(np.real(network.nf(1 / source))[0])),
+                                       float(db(paper.noise_factor(fmin, rn, yopt, source))), delta=0.01)
+
+
+class Picks(unittest.TestCase):
+    def test_least_in_both_orders(self):
+        low, high = {"chi": 0.06, "fmatch_db": 2.9}, {"chi": 0.03, "fmatch_db": 3.1}
+        self.assertIs(least([low, high], "fmatch_db"), low)
+        self.assertIs(least([high, low], "fmatch_db"), low)
+        with self.assertRaises(ModelError):
+            least([], "fmatch_db")
+
+    def test_worst_in_band_in_both_orders(self):
+        frequency = np.array([3.0e9, 3.2e9, 4.0e9, 4.8e9, 5.0e9])
+        rising = np.array([9.0, 2.0, 2.5, 3.0, 9.0])
+        self.assertEqual(worst_in_band(frequency, rising), 3.0)
+        self.assertEqual(worst_in_band(frequency, rising[::-1]), 3.0)
+        with self.assertRaises(ModelError):
+            worst_in_band(np.array([1e9, 2e9]), np.array([1.0, 2.0]))
+
+
+class InputFiles(unittest.TestCase):
+    def test_valid_case_loads_and_is_noisy(self):
+        model = Model(Inputs(os.path.join(CASES, "valid")))
+        nf = model.noise_figure_db()
+        self.assertTrue(np.all(np.isfinite(nf)))
+        self.assertTrue(np.all(nf > 0.5) and np.all(nf < 10))
+        coefficients = model.m1_coefficients()
+        self.assertAlmostEqual(coefficients["cgs"], 1.633e-13 + 7.39e-14, delta=1e-18)
+
+    def test_garbled_operating_point_fails(self):
+        with self.assertRaisesRegex(ModelError, "operating_point.txt:4"):
+            Inputs(os.path.join(CASES, "garbled_operating_point"))
+
+    def test_missing_operating_point_fails(self):
+        with self.assertRaisesRegex(ModelError, "operating_point.txt"):
+            Inputs(os.path.join(CASES, "missing_operating_point"))
+
+    def test_garbled_spectra_fails(self):
+        with self.assertRaisesRegex(ModelError, "spectra.txt"):
+            Inputs(os.path.join(CASES, "garbled_spectra"))
+
+    def test_missing_device_parameter_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            for name in ("elements.txt", "spectra.txt"):
+                shutil.copy(os.path.join(CASES, "valid", name), folder)
+            with open(os.path.join(CASES, "valid", "operating_point.txt")) as source:
+                lines = [line for line in source if not line.startswith("m1.gd0")]
+            with open(os.path.join(folder, "operating_point.txt"), "w") as handle:
+                handle.writelines(lines)
+            with self.assertRaisesRegex(ModelError, "gd0"):
+                Inputs(folder)
+        finally:
+            shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
