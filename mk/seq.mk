@@ -29,7 +29,11 @@ $(SEQ_MODEL): $(SEQ_RTL) $(SEQ_COSIM_RTL)
 	test -f $(SEQ_BUILD)/cosim/bacwin_seq_cosim.so || (cat $(SEQ_BUILD)/cosim/vlnggen.log; exit 1)
 	mv $(SEQ_BUILD)/cosim/bacwin_seq_cosim.so $@
 
+# The bench and the reset test print their counts and exit 0 when a check fails,
+# so that signoff judges the figure; make test reads the counts here.
 seq-test: seq-bench seq-reset
+	grep -qx 'failures = 0' $(SEQ_BUILD)/bench.log
+	grep -qx 'unknown_outputs = 0' $(SEQ_BUILD)/reset.log
 
 seq-bench:
 	mkdir -p $(SEQ_BUILD)/bench
@@ -39,7 +43,6 @@ seq-bench:
 	    || (cat $(SEQ_BUILD)/bench/build.log; exit 1)
 	$(SEQ_BUILD)/bench/bacwin_seq_tb +verilator+quiet > $(SEQ_BUILD)/bench.log; \
 	    status=$$?; cat $(SEQ_BUILD)/bench.log; test $$status -eq 0
-	grep -qx 'failures = 0' $(SEQ_BUILD)/bench.log
 
 seq-reset:
 	mkdir -p $(SEQ_BUILD)/reset
@@ -47,4 +50,3 @@ seq-reset:
 	    -s bacwin_seq_reset $(SEQ_BENCH_DIR)/bacwin_seq_reset.sv $(SEQ_RTL)
 	$(VVP) -n $(SEQ_BUILD)/reset/bacwin_seq_reset.vvp > $(SEQ_BUILD)/reset.log; \
 	    status=$$?; cat $(SEQ_BUILD)/reset.log; test $$status -eq 0
-	grep -qx 'unknown_outputs = 0' $(SEQ_BUILD)/reset.log

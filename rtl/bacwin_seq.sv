@@ -24,6 +24,7 @@ module bacwin_seq (
     logic       no_charge;
     logic       sequence_done;
     logic       clock_wanted;
+    logic       latch_open;
     logic       clock_enable;
     logic       gated_clock;
 
@@ -40,10 +41,17 @@ module bacwin_seq (
     // shortened first pulse only reaches flops whose data equals their cleared
     // value, apart from sync_first, and a metastable sync_first is what
     // sync_second is there to absorb.
+    // The latch opens only while run_n is high and is cleared while it is low,
+    // so that in power-down CLK drives nothing but two gate inputs whose
+    // outputs stay low. When run_n rises with CLK high, the latch stays closed
+    // and cleared, and the first pulse still comes with the next rising edge.
     assign clock_wanted = run_n & ~sequence_done;
+    assign latch_open = ~CLK & run_n;
 
     always_latch begin
-        if (!CLK)
+        if (!run_n)
+            clock_enable = 1'b0;
+        else if (latch_open)
             clock_enable = clock_wanted;
     end
 
