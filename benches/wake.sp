@@ -1,22 +1,34 @@
 Bacwin wake: power-down, enable at the worst clock phase, wake-up and power-down again
 .include cells/bacwin.spice
 .include benches/fixture.spice
-.include benches/sequencer.spice
+.include benches/sequencer_cells.spice
 
 * CLK rises at 10 ns and every 20 ns after. ENABLE rises 0.5 ns after the
 * edge at 130 ns, which is the worst phase for the synchroniser.
 .param t_enable=130.5n t_disable=700n charge_cycles=7
 .csparam enable_at={t_enable} first_edge={t_clk} period={t_period}
 
+* The sequencer's cells switch at every clock edge, after which the plain
+* trapezoidal rule rings from one time step to the next by up to 3% of the on
+* current, peak to peak. A little damping stops it. Gear integration does not
+* ring either, but stalls on picosecond steps after some edges and runs ten
+* times longer.
+.option xmu=0.45
+
 X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
 
 .control
-save i(vdd) v(ready) v(clamp_n) v(x1.vbias) v(x1.vgate)
+save i(vdd) i(vseq) v(ready) v(clamp_n) v(x1.vbias) v(x1.vgate)
 tran 0.1n 1000n 0 0.5n
 let idd = -i(vdd)
+let idd_seq = i(vseq)
 
-* power-down before ENABLE, from the clamped start
-meas tran idd_off_before avg idd from=100n to=130n
+* power-down before ENABLE, from the clamped start. The clock still runs, so
+* the currents are averaged over whole periods with the edges well inside. At
+* 0.5 ns steps the clock edges leave a few nA of error in these averages, on
+* the high side against 20 ps steps.
+meas tran idd_off_before avg idd from=85n to=125n
+meas tran idd_seq_off_before avg idd_seq from=85n to=125n
 meas tran vbias_off max v(x1.vbias) from=100n to=130n
 meas tran vgate_off max v(x1.vgate) from=100n to=130n
 meas tran clamp_n_off max v(clamp_n) from=100n to=130n
@@ -29,6 +41,8 @@ let ready_cycles = cycle_ready - cycle_first
 
 * final on current, read 250 ns after READY, about twenty R_ISO*(Cdc+Cgs)
 meas tran idd_final avg idd from=560n to=600n
+let idd_macro = idd - idd_seq
+meas tran idd_macro_final avg idd_macro from=560n to=600n
 
 * last time the supply current lies outside 2% of its final value
 let band = 0.02*idd_final
@@ -36,6 +50,7 @@ let index = length(time) - 1
 while time[index] > 600e-9
   let index = index - 1
 end
+let last = index
 let t_settle = 0
 while index > 0
   if abs(idd[index] - idd_final) > band
@@ -44,6 +59,18 @@ while index > 0
   end
   let index = index - 1
 end
+
+* the same for the macro alone, without the sequencer's switching
+let index = last
+let t_settle_macro = 0
+while index > 0
+  if abs(idd_macro[index] - idd_macro_final) > 0.02*idd_macro_final
+    let t_settle_macro = time[index]
+    break
+  end
+  let index = index - 1
+end
+let settle_macro_after_enable = 1e9*(t_settle_macro - enable_at)
 if t_settle > t_ready
   let t_woken = t_settle
 else
@@ -55,34 +82,52 @@ let ready_after_enable = 1e9*(t_ready - enable_at)
 let settle_after_ready = 1e9*(t_settle - t_ready)
 
 * power-down after ENABLE falls
-meas tran idd_off_after avg idd from=900n to=1000n
+meas tran idd_off_after avg idd from=905n to=985n
+meas tran idd_seq_off_after avg idd_seq from=905n to=985n
 if idd_off_after > idd_off_before
   let idd_off = idd_off_after
+  let idd_seq_off = idd_seq_off_after
 else
   let idd_off = idd_off_before
+  let idd_seq_off = idd_seq_off_before
 end
 
 let idd_on_ma = 1e3*idd_final
 let idd_off_ua = 1e6*idd_off
 let idd_off_before_ua = 1e6*idd_off_before
 let idd_off_after_ua = 1e6*idd_off_after
+let idd_seq_off_ua = 1e6*idd_seq_off
 let vbias_off_mv = 1e3*vbias_off
 let vgate_off_mv = 1e3*vgate_off
 echo "wake_ns = $&wake"
 echo "ready_ns = $&ready_after_enable"
 echo "settle_ns = $&settle_after_enable"
+echo "settle_macro_ns = $&settle_macro_after_enable"
 echo "settle_after_ready_ns = $&settle_after_ready"
 echo "ready_cycles = $&ready_cycles"
 echo "idd_on_ma = $&idd_on_ma"
 echo "idd_off_ua = $&idd_off_ua"
 echo "idd_off_before_ua = $&idd_off_before_ua"
 echo "idd_off_after_ua = $&idd_off_after_ua"
+echo "idd_seq_off_ua = $&idd_seq_off_ua"
 echo "vbias_off_mv = $&vbias_off_mv"
 echo "vgate_off_mv = $&vgate_off_mv"
 echo "clamp_n_off_v = $&clamp_n_off"
 
+* supply current and READY for the datasheet, sampled every 0.5 ns
+set wake_plot = $curplot
+setplot new
+let time = vector(2001)*0.5e-9
+setscale time
+let idd = interpolate({$wake_plot}.idd)
+let ready = interpolate({$wake_plot}.v(ready))
+set wr_singlescale
+set wr_vecnames
+wrdata wake_supply.txt idd ready
+setplot $wake_plot
+
 * The count is checked again at 5, which a reversed vector would turn into 10
-set idd_final_str = $&idd_final
+set idd_final_str = $&idd_macro_final
 alterparam charge_cycles = 5
 reset
 tran 0.1n 400n 0 0.5n
@@ -92,16 +137,21 @@ echo "ready_cycles_5 = $&ready_cycles_5"
 
 * Least count that settles: the supply current stays within 2% of its final
 * value from 1 ns after READY, which leaves out the switching of READY itself,
-* to 80 ns after it. Counts are tried upwards from 0 and the search stops at 8.
+* to 80 ns after it. A longer count only charges the bias further, so the
+* counts 0 to 7 are bisected, which takes three runs, and 8 stands for none.
+* The sequencer's own current is left out here, because the last falling edge
+* of its gated clock, half a period after READY, draws a spike of several
+* percent for 0.2 ns at every count. wake_ns above keeps it.
 setplot const
-let count = 0
-let least_count = -1
-while count < 8
+let low = 0
+let high = 8
+while low < high
+  let count = floor((low + high)/2)
   alterparam charge_cycles = $&count
   reset
   let t_stop = enable_at + (count + 3)*period + 60e-9
   tran 0.1n $&t_stop 0 0.5n
-  let idd_now = -i(vdd)
+  let idd_now = -i(vdd) - i(vseq)
   let t_ready_n = 0
   meas tran t_ready_n when v(ready)=0.9 rise=1
   let index = length(time) - 1
@@ -117,10 +167,14 @@ while count < 8
   destroy $curplot
   setplot const
   if $outside_str = 0
-    let least_count = count
-    break
+    let high = count
+  else
+    let low = count + 1
   end
-  let count = count + 1
+end
+let least_count = high
+if high > 7
+  let least_count = -1
 end
 echo "least_charge_cycles = $&least_count"
 .endc

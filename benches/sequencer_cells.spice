@@ -1,0 +1,6 @@
+* Sequencer as sky130_fd_sc_hd cells on the macro's supply, from make seq-gates
+.include ../build/seq/bacwin_seq_cells.spice
+
+* VSEQ only reads the sequencer's share of i(vdd)
+VSEQ vdd seq_vdd 0
+XSEQ clk rst_n enable cc3 cc2 cc1 cc0 bias_on fast_charge ready clamp_n seq_vdd 0 bacwin_seq_cells
