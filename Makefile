@@ -14,11 +14,11 @@ LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower
 EXTRACTED := $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell).spice)
 GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
 
-.PHONY: all sizing gmid chi plots layout typical test unit signoff pending crossings clean
+.PHONY: all sizing gmid chi plots layout typical test unit signoff pending crossings datasheet datasheet-check esd-event clean
 
 all: seq sizing typical
 
-include mk/seq.mk
+include mk/seq.mk mk/model.mk mk/flow.mk mk/gates.mk
 
 sizing: gmid chi
 
@@ -71,7 +71,7 @@ plots: gmid layout
 	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 
 # every bench at tt, then the rows of each as one table
-typical: seq layout
+typical: seq seq-gates layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/bacwin.toml $$bench --corner tt > /dev/null || exit 1; done
 	@head -2 build/signoff/bacwin.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/bacwin.sim.$$bench/spec/table.md; done
@@ -79,18 +79,35 @@ typical: seq layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: seq layout
+signoff: seq layout seq-flow seq-gates
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the crossings of the specification's ranges, outside CI (doc/crossings.rst)
-crossings: seq layout
+crossings: seq seq-gates layout
 	$(SIGNOFF) run crossings/bacwin_crossings.toml
+
+# Datasheet curves and table from the last signoff run of signoff/bacwin.toml.
+# `make datasheet` writes the committed files in doc/; CI writes them into build/.
+DATASHEET_RUN ?= build/signoff/bacwin
+datasheet: layout
+	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) doc
+	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
+
+datasheet-check:
+	mkdir -p build/datasheet
+	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet
+
+# the input network in a 2 kV human-body discharge, schematic at tt, outside CI
+esd-event: $(SIZING)/models.spice
+	cd $(SIZING) && $(NGSPICE) -b ../../sizing/esd_event.sp > esd_event.log 2>&1 || (cat esd_event.log; exit 1)
+	! grep -iE "error|fatal" $(SIZING)/esd_event.log
+	grep -E "^(zap_v|pad_peak_a|lsh_peak_a|lg_peak_a|pad_max_v|pad_min_v) = " $(SIZING)/esd_event.log
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: seq sizing unit seq-test signoff pending
+test: seq sizing unit seq-test signoff datasheet-check pending
 
 clean:
 	rm -rf build

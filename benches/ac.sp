@@ -26,5 +26,10 @@ let gain_4g = gain_db[16]
 echo "gain_min_db = $&gain_min"
 echo "s11_max_db = $&s11_max"
 echo "gain_4ghz_db = $&gain_4g"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curves.txt gain_db s11_db
 .endc
 .end

@@ -15,5 +15,10 @@ let nf_max = vecmax(nf_db)
 let nf_4g = nf_db[16]
 echo "nf_max_db = $&nf_max"
 echo "nf_4ghz_db = $&nf_4g"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt nf_db
 .endc
 .end

@@ -42,5 +42,11 @@ echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
 echo "s21_max_db = $&s21_max"
 echo "s12_max_db = $&s12_max"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+let delta_mag = mag(delta)
+wrdata stability_curves.txt k delta_mag
 .endc
 .end

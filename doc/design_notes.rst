@@ -242,3 +242,102 @@ Sequencer model
 Icarus left the flops unknown in reset
     With ENABLE low from time zero, the asynchronous clear never saw an edge.
     The clear is now ``always_comb``, which runs once at time zero.
+
+Noise model
+-----------
+
+numpy took five cores
+    On the first hand run of the model bench, Python used about five cores,
+    because numpy's maths library starts a thread a core. The make target sets
+    ``OMP_NUM_THREADS``, ``OPENBLAS_NUM_THREADS`` and ``MKL_NUM_THREADS`` to 1.
+
+The paper's chi terms as printed
+    Eqs. (22) and (23) of the paper print chi squared where the product Xs*Bf
+    of eq. (24) belongs. Read with Xs*Bf they agree with eqs. (18) to (20)
+    applied to the matrix of eq. (11), which a test checks. The second form of
+    eq. (27) and eq. (29) are garbled in the text, so F_match uses eq. (26)
+    with the first form of eq. (27).
+
+Noise figure of nan for a noiseless two-port
+    scikit-rf's ``nf()`` divides 0 by 0 for Yopt when the noise matrix is zero.
+    The model returns a noise factor of exactly 1 then.
+
+One merged M1 gave 3% more drain noise than its fingers
+    A single instance of w=300 nf=120 carries one body-resistor network where
+    the extracted layout has 120, and its drain noise came out about 3% high.
+    The bench simulates one finger of each group of identical devices and
+    scales by the count.
+
+.noise read stale operating points
+    The ``noise`` command makes its own plot current, so operating-point
+    values read after it came from the wrong plot. They are read before it, and
+    the input source carries an AC value.
+
+Sequencer flow
+--------------
+
+A clock tree on CLK would toggle in power-down
+    The stock clock-tree step built a tree on CLK through the gate's AND and
+    NOR, with delay buffers that balance the gate latch, and every one of them
+    toggles with the clock while the macro is powered down. The tree is now
+    built on the gated clock alone (``CTS_ARGS`` with ``-clk_nets
+    gated_clock``), with clkbuf_2 and no dummy load.
+
+A plain AND ahead of the clock gate has a race
+    Gating CLK with ENABLE & RST_N ahead of the old latch lets the latch close
+    while its data input rises when ENABLE comes with CLK high, and an early
+    short pulse can follow. The latch now opens on ``~CLK & run_n`` and is
+    cleared asynchronously by run_n.
+
+Latch inference depends on the front end
+    Yosys's read_slang gave the gate latch a multiplexer-driven enable with the
+    same race. The default Verilog front end infers a latch with asynchronous
+    reset (dlrtp), so ``SYNTH_HDL_FRONTEND`` stays unset.
+
+The area script broke the clock tree
+    ABC's area script mapped the AND as nand2 and an inverter, the inverter
+    was cloned, and the net gated_clock vanished (CTS-0056). The flow keeps
+    the speed script.
+
+OpenSTA left the clock gate without a check
+    OpenSTA times an AND as a clock gate only with
+    ``sta::set_gated_clk_checks_enabled 1``. The bench sets it and fails when
+    the gating checks are missing.
+
+OpenSTA crashed in power analysis
+    It crashed in ``report_power`` after ``set_case_analysis`` on register
+    outputs, and on a second power analysis in one session. The bench uses
+    ``set_power_activity`` on those pins and one session a power state. It also
+    gave the clock's activity to the net behind a gate whose output is
+    constant, so the power-down estimate disables timing through the two gate
+    cells.
+
+Sequencer on transistors
+------------------------
+
+The supply current rang from step to step
+    With the sequencer's cells in the wake bench, the trapezoidal rule rang
+    after every clock edge, 262 uA peak to peak in the on state, more than the
+    2% band. ``.option xmu=0.45`` damps it at the same speed. Gear integration
+    also stopped it but stalled on picosecond steps (11 minutes against 72 s),
+    and KLU did not finish in 10 minutes.
+
+No count settled from READY on
+    Half a period after READY the last falling edge of the gated clock draws
+    about 0.36 mA for 0.2 ns, 4% of the on current, at every count. The
+    least-count search reads the macro's current without the sequencer's
+    (through the 0 V source VSEQ), while wake_ns keeps the whole supply current
+    and reads about 190 ns where the bias alone settles by 181 ns.
+
+The power-down window held one and a half periods
+    With the clock running, an average over 100 to 130 ns misreads a clocked
+    current by up to 1.5 times. The windows are now whole periods with the
+    edges inside (85 to 125 ns and 905 to 985 ns). At the bench's 0.5 ns step
+    the edges still leave the sequencer's share a few nA high (6.2 nA read
+    against 1.2 nA with 20 ps steps at tt), which errs on the safe side.
+
+A toggling gate latch cost 0.33 uA
+    A first netlist, synthesised before the gate latch was cleared in
+    power-down, drew 0.33 uA at tt from its latch and clock buffers. With the
+    latch cleared and the tree on the gated clock alone, the sequencer leaks
+    1.2 nA at tt and 11 nA at ff_hot, 4 nA of which is the NOR on CLK.

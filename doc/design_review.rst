@@ -423,3 +423,48 @@ the new chi sweep). A 2 kV human-body pulse into RFIN with the shunt arm in
 place peaks at +3.75 and -4.29 V on the pad against +6.19 V without it, with
 0.67 A in L_SH. The models have no breakdown, so this only compares the two
 circuits. The datasheet gives the current that L_SH must carry.
+
+Changes for the sequencer on transistors
+----------------------------------------
+
+The wake bench now simulates the sequencer's routed netlist on the kit's
+transistor cells, with the 50 MHz clock running through power-down, so its
+current is in idd_off, idd_on and the wake. Two changes came with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Case that the change answers, or that it opens
+     - Change
+     - Covered by
+   * - A13
+     - serious
+     - C7. With ENABLE low and CLK running, the gate latch (transparent
+       while CLK is low) and the stock clock tree on CLK toggle at 50 MHz. A
+       first netlist with the latch toggling drew 0.33 uA at tt, and every
+       10 fF toggled from VDD costs about 0.9 uA. A plain AND of CLK with
+       ENABLE & RST_N ahead of the latch would race with the latch closing
+       when ENABLE comes with CLK high.
+     - The latch opens on ``~CLK & run_n`` and is cleared asynchronously
+       while run_n is low. The clock tree is built on the gated clock alone,
+       and the ports are not buffered, so in power-down CLK reaches one NOR
+       and one AND input whose outputs stay low.
+     - idd_off at every corner with the sequencer on transistors; seq_bench
+       and seq_reset on the RTL; the five flow rows
+   * - A14
+     - moderate
+     - The sequencer's cells make the trapezoidal rule ring in i(vdd)
+       (262 uA peak to peak), and the gated clock's last falling edge half
+       a period after READY draws 4% of the on current for 0.2 ns, so wake
+       moves from 180.4 to about 190 ns. The old power-down window held 1.5
+       clock periods.
+     - ``.option xmu=0.45`` in the wake bench. wake_ns keeps the whole
+       supply current. The least-count search reads the macro's current
+       without the sequencer's and bisects the counts 0 to 7, on the
+       assumption that a longer count only charges the bias further.
+       Power-down windows of whole periods.
+     - wake, idd_off, ready_count and ready_count_5 rows at every corner;
+       least_charge_cycles in the datasheet

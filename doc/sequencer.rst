@@ -55,18 +55,57 @@ the flops clear in an arbitrary order.
 Clock gate
 ----------
 
-The internal clock is CLK ANDed with the output of a latch that is transparent
-while CLK is low. The latch passes ENABLE & RST_N as long as the sequence still
-needs clocks, that is until READY has risen. The clock therefore stops between
-bursts and also once READY is high. The next burst starts it again because
-ENABLE low clears the flops and reopens the gate.
+The internal clock is CLK ANDed with the output of a latch. The latch is open
+while CLK is low and ENABLE & RST_N is high, and it is cleared asynchronously
+while ENABLE & RST_N is low. While open it passes ENABLE & RST_N as long as the
+sequence still needs clocks, that is until READY has risen. The clock therefore
+stops between bursts and also once READY is high. The next burst starts it
+again because ENABLE low clears the flops and the latch.
 
-ENABLE & RST_N enters the gate without synchronisation. This is safe because,
-when it rises close to a CLK edge, the shortened first clock pulse only reaches
-flops whose data equals their cleared value, except the first synchroniser
-flop. That flop may go metastable, which is what the second flop is there for.
-When it falls, the flops are already held in clear, so any clock pulse is
+The clear and the qualified latch gate are there for the power-down current.
+The 50 MHz clock may keep running while the macro is powered down, and every
+node that it toggles from VDD costs about 0.9 uA per 10 fF. With the latch
+cleared and closed, CLK drives only one input of the NOR that opens the latch
+and one input of the AND, and both outputs stay low. The flow builds its clock
+tree on the AND's output only, so no buffer sits on CLK either.
+
+ENABLE & RST_N enters the gate without synchronisation. When it rises with
+CLK high, the latch stays closed and cleared, and the first internal clock
+pulse comes whole with the next rising edge. When it rises with CLK low, the
+latch opens at once and the AND passes the next rising edge. When it rises
+close to a CLK edge, the shortened first clock pulse only reaches flops whose
+data equals their cleared value, except the first synchroniser flop. That flop
+may go metastable, which is what the second flop is there for. When it falls,
+the latch clears and the flops are held in clear, so a shortened last pulse is
 ignored.
+
+A plain AND of CLK with ENABLE & RST_N ahead of the old latch would have a
+race: with CLK high, the latch closes at the moment its data input
+rises, can capture a one and pass a short extra pulse, and READY then comes one
+edge early. The qualified gate and the clear avoid it.
+
+Implementation
+--------------
+
+``make seq-flow`` runs the RTL through the stock OpenROAD flow
+(``$FLOW_HOME``) on sky130hd with ``flow/config.mk`` and
+``flow/bacwin_seq.sdc``, into ``build/flow``. The flow repairs timing at a
+slow and a fast Liberty corner, ss at -40 C and 1.60 V and ff at -40 C and
+1.95 V, the nearest files outside the macro's 1.71 to 1.89 V. At 1.60 V the
+cold corner is the slower one and at 1.95 V the cold corner gives the least
+hold slack. The SDC sets the 50 MHz clock, a derate of 5% each way, false paths
+from ENABLE and RST_N, which are asynchronous and made safe by the RTL as
+above, and from CHARGE_CYCLES, which is static. The ports are not buffered and
+the clock tree is built on the gated clock alone, with clkbuf_2.
+
+``make seq-flow-bench`` is the bench seq_flow. It reads the routed design
+(``6_final.odb`` with the flow's ``6_final.spef``) with OpenSTA, one Liberty
+corner a session with the same SDC and derate, and prints the setup and hold
+slack at each corner, the detailed router's violations, the die area and cell
+count, and the power from OpenSTA's power analysis at 50 MHz. The AND of the
+clock gate is timed as a clock gate (``sta::set_gated_clk_checks_enabled``), so
+its enable has setup and hold checks against CLK, and the bench fails if those
+checks are missing or if any path is unclocked or unconstrained.
 
 Simulation model
 ----------------

@@ -1,0 +1,213 @@
+Bacwin datasheet
+================
+
+Bacwin is a low-noise amplifier macro for 3.2 to 4.8 GHz, the front end of a
+duty-cycled ultra-wideband receiver on SKY130 (sky130A). It amplifies the
+signal from a 50 ohm source at the pad into a mixer input of 100 fF parallel
+2 kohm with at least 10 dB of gain and a noise figure of at most 5.5 dB. It
+powers down between bursts to a few nanoamperes and wakes within 200 ns of
+ENABLE.
+
+A cascode common-source stage with inductive source degeneration (M1 and M2)
+amplifies the signal, a shunt-peaked resistor load turns its current into a
+voltage, and a source follower drives the mixer. The input is a second-order
+match: Lsh resonates the pad node and Lg, the DC block, Cgs and Ls form the
+series branch. Ls sets the resonance factor chi = omega*Ls*omega*Cgs at the
+minimum of the worst in-band F_match (Lerdworatawee and Namgoong, "Wideband
+CMOS Low Noise Amplifier Design Based On Source Degeneration Topology",
+Sections II.C and III). A current mirror sets the core current from a 100 uA
+reference, and a small sequencer fast-charges the bias after ENABLE and then
+raises READY.
+
+::
+
+            Lg 2.86 nH            bacwin_core                    bacwin_follower
+ RFIN --+--+--(L)---------- IN -||-+- M1/M2 -- OUT ----------------||-+- MF --- RFOUT -> mixer
+        |  |                   Cdc |  cascode  R_L + Lpk to VDD    Cc  |  MS     100 fF || 2 kohm
+        | (L) Lsh 2.33 nH    R_ISO  SRC--(L) Ls 0.40 nH -- VSS      R_B from VFG
+        |  VSS                 |
+   bacwin_esd (pad junctions)
+ IBIAS ------ bacwin_bias -- VBIAS, VGATE, VCAS, VFG <-- BIAS_ON, FAST_CHARGE, CLAMP_N <-- bacwin_seq
+                                                                 CLK, RST_N, ENABLE, CHARGE_CYCLES -> READY
+
+Pins
+----
+
+================== ========= =================================================================
+Pin                Direction Function
+================== ========= =================================================================
+RFIN               in        RF input at the pad, 50 ohm source, 0 V DC (Lsh ties it to VSS)
+RFOUT              out       To the mixer, 100 fF parallel 2 kohm, about 0.83 V DC at tt
+IBIAS              in        100 uA reference into the pin, opened in power-down
+CLK                in        50 MHz clock, may run through power-down
+RST_N              in        Reset, active low, asynchronous
+ENABLE             in        Burst enable, asynchronous to CLK
+CHARGE_CYCLES[3:0] in        Fast-charge length in clock cycles, static, 0 to 15, default tie-off 7
+READY              out       High when the supply current has settled
+VDD, VSS           supply    1.71 to 1.89 V
+================== ========= =================================================================
+
+READY rises 2 + CHARGE_CYCLES rising CLK edges after ENABLE. ENABLE or RST_N
+low clamps the core at once, without a clock edge, and the next ENABLE starts
+a full wake-up again.
+
+Operating conditions
+--------------------
+
+====================== ==========================================================
+Condition              Range
+====================== ==========================================================
+Supply                 1.71 to 1.89 V
+Temperature            -40 to 85 C
+Source                 50 ohm, with an 80 fF bond pad at RFIN
+Load                   100 fF parallel 2 kohm at RFOUT
+Reference              100 uA into IBIAS from a current source on its own rail
+Clock                  50 MHz, 0.2 ns edges
+====================== ==========================================================
+
+The figures below are judged at five corners of process, supply and
+temperature:
+
+======= ======= ====== ====== =====================
+Corner  Process Supply Temp   Resistors, capacitors
+======= ======= ====== ====== =====================
+tt      tt      1.80 V 27 C   typical
+ss_hot  ss      1.71 V 85 C   high
+ss_cold ss      1.71 V -40 C  high
+ff_cold ff      1.89 V -40 C  low
+ff_hot  ff      1.89 V 85 C   low
+======= ======= ====== ====== =====================
+
+Where the figures come from
+---------------------------
+
+Every figure in this datasheet comes from one run of ``signoff run
+signoff/bacwin.toml``, the CI run on a clean clone that the closing table of
+the README names, unless it says otherwise. In that run the ESD pair, the core
+and the follower are simulated from their extracted layouts (capacitance only),
+the bias block from its schematic, the inductors as lumped models, and the
+sequencer as its routed gate-level netlist on the kit's sky130_fd_sc_hd
+transistor netlists in the wake bench and as a Verilator model in the
+function bench. "extracted" in the tables means this mix. "model" marks the
+Python noise model, "RTL" the sequencer's logic benches and "routed" the
+sequencer after the stock OpenROAD flow. The tables and the curves are written
+by ``make datasheet`` (``doc/plot_datasheet.py``) from that run's
+``spec/values.csv`` and run folders, and are not edited by hand.
+
+Specification figures
+---------------------
+
+Each row is the specification's, or the project's own where it says so in the
+README. Rows on one corner only are typical-only rows (supply current on,
+function at tt alone, the stretch rows and the sequencer's rows). The gain
+with mismatch is the least of 30 fixed-seed samples at each corner.
+
+.. include:: datasheet_table.rst
+
+The limits are at least 10 dB of gain with and without mismatch, S11 at most
+-7 dB, noise figure at most 5.5 dB, K at least 1, delta at most 1, supply
+current at most 16 mA on (tt) and 2 uA in power-down, wake at most 200 ns,
+4 GHz gain of the whole circuit at least 10 dB, and the model within 0.5 dB of
+.noise at 4 GHz. The stretch rows, a noise figure of at most 4.0 dB and an
+input 1 dB compression point of at least -20 dBm, both at tt, are printed and
+gate nothing. The project's own rows hold the ESD pair alone to 1.0 V at 10 mA,
+READY to 9 and 7 edges at CHARGE_CYCLES 7 and 5, the stability port's DC shift
+to 1 mV and VBIAS before ENABLE to 10 mV.
+
+Other figures by corner
+-----------------------
+
+.. include:: datasheet_figures.rst
+
+The least CHARGE_CYCLES is the least count at which the supply current of the
+macro stays within 2% of its final value from READY on. The default tie-off of
+7 leaves at least one cycle to spare at every corner. The sequencer's share of
+the power-down current is its supply current in the wake bench with ENABLE low
+and the 50 MHz clock running. The noise model's figures are described below.
+
+Curves
+------
+
+Gain from the EMF to the mixer load, S11 and noise figure over the band, and
+Rollett K from 0.1 to 20 GHz, at the five corners:
+
+.. image:: datasheet_frequency.png
+
+The wake at tt and ss_cold, with ENABLE rising at 130.5 ns (0.5 ns after a
+clock edge, the latest phase) and falling at 700 ns:
+
+.. image:: datasheet_wake.png
+
+F_match against chi from the noise model at tt, with the worst in-band noise
+figure of the transistor sweep (``make chi``) at each of its points:
+
+.. image:: datasheet_chi.png
+
+Noise model
+-----------
+
+The model (``model/``) builds the macro as a small-signal noisy circuit in
+scikit-rf from operating points and single-device .noise runs that its bench
+makes at each corner. M1, M2 and the follower's devices carry their BSIM4
+conductances, capacitance matrices and channel noise. The input network (the
+80 fF pad, the ESD pair, Lsh, Lg and Ls with Q = 10), the DC block, R_ISO, R_L
+with Lpk, the extracted wiring and the mixer load are included as built. The
+kit's devices show no induced gate noise, so the model takes the small gate
+noise that M1's own .noise gives, and the bias block's devices are left out.
+Its noise parameters of the amplifier behind Lg follow Section II of the paper
+above (Fmin, Rn and Yopt), and its F_match follows Section II.C. At each chi
+the model places Lg and Lsh for match with its own input impedance, and the
+chi at the least worst in-band F_match is printed beside the chosen chi of the
+transistor sweep, 0.0599 (Ls 0.400 nH).
+
+Input network and ESD
+---------------------
+
+The inductors are lumped models outside the drawn blocks, each an inductance
+in series with 2*pi*4 GHz*L/10, which is Q = 10 at 4 GHz.
+
+========= ======== =============== ==================================
+Inductor  Value    Series R (Q 10) Place
+========= ======== =============== ==================================
+Lg        2.856 nH 7.18 ohm        RFIN to the core's DC block
+Lsh       2.331 nH 5.86 ohm        RFIN to VSS, the shunt arm
+Ls        0.400 nH 1.01 ohm        M1's source to VSS
+Lpk       5.5 nH   13.82 ohm       VDD to R_L, shunt peaking
+========= ======== =============== ==================================
+
+Lsh is a DC path from the pad to VSS, so it carries most of an ESD discharge
+into RFIN, and the inductor that the integrator places must be rated for it.
+``make esd-event`` discharges 100 pF charged to 2 kV through 1.5 kohm and
+7.5 uH into RFIN of the unpowered schematic at tt, with VDD tied to VSS for
+the chip's supply clamp. Of the 1.22 A peak, Lsh carries 0.63 A for the
+negative pulse and 0.32 A for the positive one, and the pair's drain diodes
+take the rest. Lg carries at most 5 mA. The pad reaches +1.90 V and -3.67 V.
+The kit's models have no breakdown, so these figures only divide the current.
+The ESD rows drive the pair alone, with Lsh removed, so that the pair is
+judged on its own.
+
+Area
+----
+
+================ ============= ========== ==============================
+Block            Size          Area       Note
+================ ============= ========== ==============================
+bacwin_esd       72 x 34 um    2474 um2   drawn, gdstk
+bacwin_core      67 x 53 um    3531 um2   drawn, gdstk
+bacwin_follower  84 x 32 um    2672 um2   drawn, gdstk
+bacwin_seq       50 x 50 um    2500 um2   stock OpenROAD flow, sky130_fd_sc_hd
+bacwin_bias                              schematic only, not drawn
+================ ============= ========== ==============================
+
+The sequencer's die area, cell count, slack and power are in the flow table
+above. Its power comes from OpenSTA's power analysis on the routed netlist
+with the clock at 50 MHz. The ngspice figure of its power-down current, on
+transistors, is in the table by corner. The layout of the three drawn blocks:
+
+.. image:: layout.png
+
+Open items
+----------
+
+Every item that is not met stands in ``signoff/pending``, which CI prints.
+Stretch rows gate nothing and are printed with the others.

@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Datasheet curves and per-corner table from a finished signoff run of signoff/bacwin.toml."""
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# rows of the table, in order: (row, what, origin)
+TABLE_ROWS = [
+    ("gain", "Gain, EMF to mixer load, least in band (dB)", "extracted"),
+    ("gain_mismatch", "Gain, least of 30 mismatch samples (dB)", "extracted"),
+    ("s11", "S11, greatest in band (dB)", "extracted"),
+    ("nf", "Noise figure, greatest in band (dB)", "extracted"),
+    ("stability_k", "Rollett K, least, 0.1 to 20 GHz", "extracted"),
+    ("stability_delta", "Rollett delta, greatest", "extracted"),
+    ("idd_on", "Supply current on (mA)", "extracted"),
+    ("idd_off", "Supply current in power-down (uA)", "extracted"),
+    ("wake", "Enable to READY, current settled (ns)", "extracted"),
+    ("function", "Whole circuit, 4 GHz gain after wake-up (dB)", "extracted"),
+    ("function_typical", "Whole circuit at tt alone (dB)", "extracted"),
+    ("model_nf", "Model NF less .noise NF at 4 GHz (dB)", "model and extracted"),
+    ("nf_typical", "Noise figure, stretch, tt (dB)", "extracted"),
+    ("p1db", "Input 1 dB compression, stretch, tt (dBm)", "extracted"),
+    ("esd_above_vdd", "ESD pair alone, pad above VDD at 10 mA (V)", "extracted"),
+    ("esd_below_vss", "ESD pair alone, pad below VSS at 10 mA (V)", "extracted"),
+    ("ready_count", "READY edges after ENABLE, CHARGE_CYCLES 7", "extracted"),
+    ("ready_count_5", "READY edges after ENABLE, CHARGE_CYCLES 5", "extracted"),
+    ("stability_bias", "RFOUT DC shift from the stability port (mV)", "extracted"),
+    ("clamped_before_enable", "VBIAS before ENABLE (mV)", "extracted"),
+    ("seq_bench", "Sequencer testbench failures", "RTL"),
+    ("seq_bench_checks", "Sequencer testbench checks", "RTL"),
+    ("seq_reset", "Sequencer unknown outputs after reset", "RTL"),
+    ("seq_setup_slow", "Sequencer setup slack, slow (ns)", "routed"),
+    ("seq_setup_fast", "Sequencer setup slack, fast (ns)", "routed"),
+    ("seq_hold_slow", "Sequencer hold slack, slow (ns)", "routed"),
+    ("seq_hold_fast", "Sequencer hold slack, fast (ns)", "routed"),
+    ("seq_route", "Sequencer routing violations", "routed"),
+]
+
+
+# figures printed by the benches, by corner: (bench, figure, what)
+FIGURE_ROWS = [
+    ("ac", "gain_4ghz_db", "Gain at 4 GHz (dB)"),
+    ("noise", "nf_4ghz_db", "Noise figure at 4 GHz (dB)"),
+    ("wake", "least_charge_cycles", "Least CHARGE_CYCLES that settles"),
+    ("wake", "ready_ns", "ENABLE to READY at CHARGE_CYCLES 7 (ns)"),
+    ("wake", "idd_seq_off_ua", "Sequencer's share of the power-down current (uA)"),
+    ("model", "nf_model_db", "Model noise figure at 4 GHz (dB)"),
+    ("model", "nf_spice_db", ".noise noise figure at 4 GHz (dB)"),
+    ("model", "nf_model_minus_spice_db", "Model less .noise (dB)"),
+    ("model", "fmin_4ghz_db", "Model Fmin at 4 GHz (dB)"),
+    ("model", "rn_4ghz_ohm", "Model Rn at 4 GHz (ohm)"),
+    ("model", "gopt_4ghz_ms", "Model Gopt at 4 GHz (mS)"),
+    ("model", "bopt_4ghz_ms", "Model Bopt at 4 GHz (mS)"),
+    ("model", "m1_ft_ghz", "M1 fT (GHz)"),
+    ("model", "chi_model_opt", "chi at the model's least worst in-band F_match"),
+]
+
+# figures of the sequencer's flow, which has no corner
+FLOW_ROWS = [
+    ("setup_slack_slow_ns", "Setup slack, slow Liberty corner (ns)"),
+    ("hold_slack_slow_ns", "Hold slack, slow Liberty corner (ns)"),
+    ("setup_slack_fast_ns", "Setup slack, fast Liberty corner (ns)"),
+    ("hold_slack_fast_ns", "Hold slack, fast Liberty corner (ns)"),
+    ("route_violations", "Routing violations"),
+    ("seq_area_um2", "Die area (um2)"),
+    ("seq_cells", "Logic cells"),
+    ("seq_power_active_uw", "Power while waking, tt Liberty (uW)"),
+    ("seq_power_down_uw", "Power in power-down, tt Liberty (uW)"),
+    ("seq_power_down_leaky_uw", "Power in power-down, ff 100 C 1.95 V Liberty (uW)"),
+]
+
+
+class DataError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of spec/values.csv as {(row, corner): value}; samples keep the least value."""
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    values = {}
+    with handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DataError(f"{path}: no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as error:
+                raise DataError(f"{path}: bad value in {line}") from error
+            corner = line["where"].split("_sample_")[0]
+            key = (line["row"], corner)
+            if "_sample_" in line["where"]:
+                values[key] = min(values.get(key, math.inf), value)
+            else:
+                values[key] = value
+    if not values:
+        raise DataError(f"{path}: no rows")
+    return values
+
+
+def read_figures(path):
+    """The 'name = number' lines that a bench printed into its run.log."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def read_curve(path):
+    """A wrdata file with one scale column and a header line, as {name: [values]}."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    if len(lines) < 3:
+        raise DataError(f"{path}: fewer than two points")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+        except ValueError as error:
+            raise DataError(f"{path}:{number}: {error}") from error
+    return columns
+
+
+def run_folder(signoff, bench, corner):
+    return os.path.join(signoff, "spec", bench, corner)
+
+
+def bench_figures(signoff, bench, corner):
+    """What a deck (run.log) or a command bench (command.log) printed at a corner."""
+    folder = run_folder(signoff, bench, corner)
+    for name in ("run.log", "command.log"):
+        if os.path.exists(os.path.join(folder, name)):
+            return read_figures(os.path.join(folder, name))
+    raise DataError(f"{folder}: no run.log or command.log")
+
+
+def worst_by_chi(path, corner="tt"):
+    """Greatest noise figure over frequency at each chi of the transistor sweep, at one corner."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    if not lines or lines[0][:1] != ["chi"]:
+        raise DataError(f"{path}: no header")
+    header = lines[0]
+    try:
+        chi_at, corner_at, nf_at = header.index("chi"), header.index("corner"), header.index("nf_db")
+    except ValueError as error:
+        raise DataError(f"{path}: {error}") from error
+    worst = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        if fields[corner_at] != corner:
+            continue
+        try:
+            chi, nf = float(fields[chi_at]), float(fields[nf_at])
+        except ValueError as error:
+            raise DataError(f"{path}:{number}: {error}") from error
+        worst[chi] = max(worst.get(chi, -math.inf), nf)
+    if not worst:
+        raise DataError(f"{path}: no points at {corner}")
+    return sorted(worst.items())
+
+
+def read_table(path):
+    """A text table with '#' comments and a header line, as {name: [values]}."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    if len(lines) < 2:
+        raise DataError(f"{path}: no data")
+    header = lines[0]
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path}: line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            for name, field in zip(header, fields):
+                columns[name].append(float(field))
+        except ValueError as error:
+            raise DataError(f"{path}: line {number}: {error}") from error
+    return columns
+
+
+def plot_frequency(signoff, output):
+    figure, axes = plt.subplots(2, 2, figsize=(9, 6.4))
+    panels = [(axes[0][0], "ac", "ac_curves.txt", "gain_db", "Gain, EMF to mixer load (dB)"),
+              (axes[0][1], "ac", "ac_curves.txt", "s11_db", "S11 (dB)"),
+              (axes[1][0], "noise", "noise_curve.txt", "nf_db", "Noise figure (dB)"),
+              (axes[1][1], "stability", "stability_curves.txt", "k", "Rollett K")]
+    for axis, bench, name, column, label in panels:
+        for corner in CORNERS:
+            curve = read_curve(os.path.join(run_folder(signoff, bench, corner), name))
+            if column not in curve:
+                raise DataError(f"{bench} {corner}: no column {column}")
+            axis.plot([f / 1e9 for f in curve["frequency"]], curve[column], color=COLOURS[corner], label=corner)
+        axis.set_ylabel(label)
+        axis.set_xlabel("Frequency (GHz)")
+        axis.grid(True, alpha=0.3)
+    axes[1][1].set_yscale("log")
+    axes[1][1].set_xscale("log")
+    axes[0][0].legend(fontsize=8)
+    figure.suptitle("Extracted blocks, bias schematic, signoff run of signoff/bacwin.toml", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+def plot_chi(signoff, sweep, output):
+    model = read_table(os.path.join(run_folder(signoff, "model", "tt"), "model_chi.txt"))
+    transistor = worst_by_chi(sweep, "tt")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    axis.plot(model["chi"], model["fmatch_db"], color="black", label="model, worst in band")
+    for column, label, style in (("nf_3g2_db", "model, 3.2 GHz", ":"), ("nf_4g0_db", "model, 4.0 GHz", "--"),
+                                 ("nf_4g8_db", "model, 4.8 GHz", "-.")):
+        axis.plot(model["chi"], model[column], color="grey", linestyle=style, label=label)
+    axis.plot([point[0] for point in transistor], [point[1] for point in transistor], "o", color="tab:red",
+              label="transistor sweep, worst in band")
+    axis.set_xlabel("chi at 4 GHz")
+    axis.set_ylabel("F_match, noise figure (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("tt, extracted blocks, input network placed for match at each chi", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+def plot_wake(signoff, output):
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for corner in ("tt", "ss_cold"):
+        curve = read_curve(os.path.join(run_folder(signoff, "wake", corner), "wake_supply.txt"))
+        for name in ("time", "idd", "ready"):
+            if name not in curve:
+                raise DataError(f"wake {corner}: no column {name}")
+        time_ns = [value * 1e9 for value in curve["time"]]
+        axes[0].plot(time_ns, [value * 1e3 for value in curve["idd"]], color=COLOURS[corner], label=corner)
+        axes[1].plot(time_ns, curve["ready"], color=COLOURS[corner], label=corner)
+    axes[0].set_ylabel("Supply current (mA)")
+    axes[1].set_ylabel("READY (V)")
+    axes[1].set_xlabel("Time (ns); ENABLE rises at 130.5 ns and falls at 700 ns")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle("Wake bench, extracted blocks, sequencer on the kit's cells", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+def format_value(value):
+    if value is None:
+        return "not run"
+    if abs(value) >= 100 or value == int(value):
+        return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
+    if abs(value) < 0.01:
+        return f"{value:.4f}"
+    return f"{value:.2f}"
+
+
+def write_table(values, output, title):
+    rows = [("Row", "Origin") + tuple(CORNERS)]
+    for row, what, origin in TABLE_ROWS:
+        cells = [format_value(values.get((row, corner))) if (row, corner) in values else "" for corner in CORNERS]
+        if not any(cells):
+            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+        rows.append((what, origin) + tuple(cells))
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. Generated by doc/plot_datasheet.py from {title}; do not edit.", "", rule]
+    for number, row in enumerate(rows):
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+        if number == 0:
+            lines.append(rule)
+    lines += [rule, ""]
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def write_figures(signoff, output, title):
+    rows = [("Figure", "Bench") + tuple(CORNERS)]
+    for bench, name, what in FIGURE_ROWS:
+        cells = []
+        for corner in CORNERS:
+            figures = bench_figures(signoff, bench, corner)
+            if name not in figures:
+                raise DataError(f"{bench} {corner}: no figure {name}")
+            cells.append(format_value(figures[name]))
+        rows.append((what, bench) + tuple(cells))
+    flow = bench_figures(signoff, "seq_flow", "tt")
+    flow_rows = [("Figure", "Value")]
+    for name, what in FLOW_ROWS:
+        if name not in flow:
+            raise DataError(f"seq_flow: no figure {name}")
+        flow_rows.append((what, format_value(flow[name])))
+    lines = [f".. Generated by doc/plot_datasheet.py from {title}; do not edit.", ""]
+    for table in (rows, flow_rows):
+        widths = [max(len(row[index]) for row in table) for index in range(len(table[0]))]
+        rule = "  ".join("=" * width for width in widths)
+        lines.append(rule)
+        for number, row in enumerate(table):
+            lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+            if number == 0:
+                lines.append(rule)
+        lines += [rule, ""]
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("signoff", help="signoff's folder of the run, e.g. build/signoff/bacwin")
+    parser.add_argument("output", help="folder for the PNGs and the tables")
+    parser.add_argument("--sweep", default="build/sizing/chi_points.txt", help="the transistor chi sweep's points")
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(os.path.join(args.signoff, "spec", "values.csv"))
+        plot_frequency(args.signoff, os.path.join(args.output, "datasheet_frequency.png"))
+        plot_chi(args.signoff, args.sweep, os.path.join(args.output, "datasheet_chi.png"))
+        plot_wake(args.signoff, os.path.join(args.output, "datasheet_wake.png"))
+        write_table(values, os.path.join(args.output, "datasheet_table.rst"), "spec/values.csv of signoff run")
+        write_figures(args.signoff, os.path.join(args.output, "datasheet_figures.rst"), "the benches' run logs")
+    except DataError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import plot_datasheet  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+
+
+class ReadValues(unittest.TestCase):
+    def test_rows_and_least_sample(self):
+        values = plot_datasheet.read_values(os.path.join(CASES, "values.csv"))
+        self.assertAlmostEqual(values[("gain", "tt")], 16.1448)
+        self.assertAlmostEqual(values[("gain_mismatch", "tt")], 15.2)
+        self.assertAlmostEqual(values[("gain_mismatch", "ss_hot")], 13.1)
+
+    def test_least_sample_in_either_order(self):
+        text = "row,where,value\nnf,tt_sample_1,{}\nnf,tt_sample_2,{}\n"
+        for first, second in ((3.0, 2.0), (2.0, 3.0)):
+            with tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False) as handle:
+                handle.write(text.format(first, second))
+            try:
+                self.assertEqual(plot_datasheet.read_values(handle.name)[("nf", "tt")], 2.0)
+            finally:
+                os.unlink(handle.name)
+
+    def test_garbled_and_missing_fail(self):
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.read_values(os.path.join(CASES, "garbled_values.csv"))
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.read_values(os.path.join(CASES, "no_such.csv"))
+
+
+class ReadCurves(unittest.TestCase):
+    def test_columns(self):
+        curve = plot_datasheet.read_curve(os.path.join(CASES, "ac_curves.txt"))
+        self.assertEqual(curve["frequency"][1], 3.25e9)
+        self.assertAlmostEqual(curve["s11_db"][0], -13.299045363)
+        self.assertAlmostEqual(curve["gain_db"][2], 17.3)
+
+    def test_garbled_and_missing_fail(self):
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.read_curve(os.path.join(CASES, "garbled_curve.txt"))
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.read_curve(os.path.join(CASES, "no_such.txt"))
+
+    def test_figures(self):
+        figures = plot_datasheet.read_figures(os.path.join(CASES, "run.log"))
+        self.assertEqual(figures["least_charge_cycles"], 4)
+        self.assertAlmostEqual(figures["idd_off_ua"], 0.0025)
+        self.assertNotIn("Note", figures)
+
+
+class ChiSweep(unittest.TestCase):
+    def test_worst_over_frequency_at_one_corner(self):
+        points = plot_datasheet.worst_by_chi(os.path.join(CASES, "chi_points.txt"), "tt")
+        self.assertEqual(points, [(0.01501, 3.44934), (0.05994, 2.91)])
+        points = plot_datasheet.worst_by_chi(os.path.join(CASES, "chi_points.txt"), "ss_hot")
+        self.assertEqual(points, [(0.01501, 4.9)])
+
+    def test_worst_in_either_order(self):
+        text = "chi corner nf_db\n0.05 tt {}\n0.05 tt {}\n"
+        for first, second in ((3.0, 2.0), (2.0, 3.0)):
+            with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+                handle.write(text.format(first, second))
+            try:
+                self.assertEqual(plot_datasheet.worst_by_chi(handle.name, "tt"), [(0.05, 3.0)])
+            finally:
+                os.unlink(handle.name)
+
+    def test_missing_corner_and_file_fail(self):
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.worst_by_chi(os.path.join(CASES, "chi_points.txt"), "nocorner")
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.worst_by_chi(os.path.join(CASES, "no_such.txt"), "tt")
+
+    def test_model_table(self):
+        table = plot_datasheet.read_table(os.path.join(CASES, "model_chi.txt"))
+        self.assertEqual(table["ls_nh"], [0.1, 0.4])
+        self.assertEqual(table["fmatch_db"][1], 2.8178)
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.read_table(os.path.join(CASES, "garbled_model_chi.txt"))
+
+
+if __name__ == "__main__":
+    unittest.main()
