@@ -1,10 +1,12 @@
-Bacwin wake: power-down, enable at the worst clock phase, wake-up and power-down again
+Bacwin wake: power-down, enable just after a clock edge, wake-up and power-down again
 .include cells/bacwin.spice
 .include benches/fixture.spice
 .include benches/sequencer_cells.spice
 
 * CLK rises at 10 ns and every 20 ns after. ENABLE rises 0.5 ns after the
-* edge at 130 ns, which is the worst phase for the synchroniser.
+* edge at 130 ns, so the first edge that counts is 19.5 ns later. On the routed
+* cells an ENABLE up to about 0.5 ns before an edge misses that edge too (tt),
+* which makes the wake up to 1 ns longer than here.
 .param t_enable=130.5n t_disable=700n charge_cycles=7
 .csparam enable_at={t_enable} first_edge={t_clk} period={t_period}
 
@@ -126,56 +128,5 @@ set wr_vecnames
 wrdata wake_supply.txt idd ready
 setplot $wake_plot
 
-* The count is checked again at 5, which a reversed vector would turn into 10
-set idd_final_str = $&idd_macro_final
-alterparam charge_cycles = 5
-reset
-tran 0.1n 400n 0 0.5n
-meas tran t_ready_5 when v(ready)=0.9 rise=1
-let ready_cycles_5 = floor((t_ready_5 - first_edge)/period) - floor((enable_at - first_edge)/period)
-echo "ready_cycles_5 = $&ready_cycles_5"
-
-* Least count that settles: the supply current stays within 2% of its final
-* value from 1 ns after READY, which leaves out the switching of READY itself,
-* to 80 ns after it. A longer count only charges the bias further, so the
-* counts 0 to 7 are bisected, which takes three runs, and 8 stands for none.
-* The sequencer's own current is left out here, because the last falling edge
-* of its gated clock, half a period after READY, draws a spike of several
-* percent for 0.2 ns at every count. wake_ns above keeps it.
-setplot const
-let low = 0
-let high = 8
-while low < high
-  let count = floor((low + high)/2)
-  alterparam charge_cycles = $&count
-  reset
-  let t_stop = enable_at + (count + 3)*period + 60e-9
-  tran 0.1n $&t_stop 0 0.5n
-  let idd_now = -i(vdd) - i(vseq)
-  let t_ready_n = 0
-  meas tran t_ready_n when v(ready)=0.9 rise=1
-  let index = length(time) - 1
-  let outside = 0
-  while time[index] > t_ready_n + 1e-9
-    if abs(idd_now[index] - $idd_final_str) > 0.02*$idd_final_str
-      let outside = 1
-      break
-    end
-    let index = index - 1
-  end
-  set outside_str = $&outside
-  destroy $curplot
-  setplot const
-  if $outside_str = 0
-    let high = count
-  else
-    let low = count + 1
-  end
-end
-let least_count = high
-if high > 7
-  let least_count = -1
-end
-echo "least_charge_cycles = $&least_count"
 .endc
 .end

@@ -45,8 +45,8 @@ the ESD pair, the core and the follower simulated from their extracted layouts
 and the bias block from its schematic, the input network chosen by the chi
 sweep (Ls 0.400 nH, Lg 2.856 nH, Lsh 2.331 nH) and CHARGE_CYCLES = 7. The run
 took 3 minutes and ended SIGNOFF PASS, so no row misses at a crossing. The
-least count that settles is printed by the wake bench
-(``least_charge_cycles``).
+least count that settles was printed by the wake bench
+(``least_charge_cycles``), which now leaves it to the wake_count bench.
 
 .. list-table::
    :header-rows: 1

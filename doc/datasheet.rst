@@ -40,16 +40,21 @@ RFIN               in        RF input at the pad, 50 ohm source, 0 V DC (Lsh tie
 RFOUT              out       To the mixer, 100 fF parallel 2 kohm, about 0.83 V DC at tt
 IBIAS              in        100 uA reference into the pin, opened in power-down
 CLK                in        50 MHz clock, may run through power-down
-RST_N              in        Reset, active low, asynchronous
-ENABLE             in        Burst enable, asynchronous to CLK
+RST_N              in        Reset, active low, asynchronous, pulses of at least 1 ns
+ENABLE             in        Burst enable, asynchronous to CLK, pulses of at least 1 ns
 CHARGE_CYCLES[3:0] in        Fast-charge length in clock cycles, static, 0 to 15, default tie-off 7
 READY              out       High when the supply current has settled
 VDD, VSS           supply    1.71 to 1.89 V
 ================== ========= =================================================================
 
-READY rises 2 + CHARGE_CYCLES rising CLK edges after ENABLE. ENABLE or RST_N
-low clamps the core at once, without a clock edge, and the next ENABLE starts
-a full wake-up again.
+READY rises 2 + CHARGE_CYCLES rising CLK edges after ENABLE. An edge that
+comes less than about 0.5 ns after ENABLE may not count (tt), so the wake can
+be about 1 ns longer than at the wake bench's phase, 0.5 ns after an edge. ENABLE or RST_N low
+clamps the core at once, without a clock edge, and the next ENABLE starts a
+full wake-up again. A pulse of ENABLE or RST_N shorter than 1 ns is not
+allowed: on the routed cells a low pulse of 0.3 to 0.4 ns at tt lets
+FAST_CHARGE and CLAMP_N glitch, and at ss_cold 0.5 ns still does, while 0.7 ns
+is clean (review runs on the sequencer's transistor cells).
 
 Operating conditions
 --------------------

@@ -341,3 +341,19 @@ A toggling gate latch cost 0.33 uA
     power-down, drew 0.33 uA at tt from its latch and clock buffers. With the
     latch cleared and the tree on the gated clock alone, the sequencer leaks
     1.2 nA at tt and 11 nA at ff_hot, 4 nA of which is the NOR on CLK.
+
+Short ENABLE pulses glitched the outputs
+    On the routed cells an ENABLE low pulse shorter than the flops'
+    clear-to-output delay clears the state but lets FAST_CHARGE and CLAMP_N
+    glitch (0.3 to 0.4 ns at tt, 0.5 ns at ss_cold), and an even shorter one
+    drops CLAMP_N without clearing anything, because the AND2 that drives
+    run_n filters pulses that the AND3 of CLAMP_N passes. STA cannot time
+    these pins, so the pin tables give a minimum pulse width of 1 ns.
+
+CI ran 30 minutes
+    With the sequencer's cells the wake bench took 4 to 5 minutes a corner,
+    and the planted ESD fault, which reruns idd_off at every corner, ran its
+    five wake runs two at a time, so the faults took 726 s and the whole CI
+    run 1819 s. The count-5 run and the least-count search moved to their own
+    bench, wake_count, which halves the wake bench (151 s at tt) that the
+    fault reruns.

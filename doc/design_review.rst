@@ -464,7 +464,58 @@ current is in idd_off, idd_on and the wake. Two changes came with it.
      - ``.option xmu=0.45`` in the wake bench. wake_ns keeps the whole
        supply current. The least-count search reads the macro's current
        without the sequencer's and bisects the counts 0 to 7, on the
-       assumption that a longer count only charges the bias further.
-       Power-down windows of whole periods.
+       assumption that a longer count only charges the bias further. The
+       count-5 run and the search moved to their own bench, wake_count,
+       so that the fault that reruns idd_off at every corner runs the
+       1000 ns transient alone. Power-down windows of whole periods.
      - wake, idd_off, ready_count and ready_count_5 rows at every corner;
-       least_charge_cycles in the datasheet
+       least_charge_cycles (wake_count bench) in the datasheet
+
+Review of the sequencer's clock gate
+------------------------------------
+
+A13 was reviewed by hunting failing cases on the RTL, on the routed netlist
+with the kit's functional cell models, and on the routed netlist with the
+kit's transistor cells and the flow's wire capacitance at tt. No fault was
+found in the change. The three findings below were already in the design
+before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - moderate
+     - ENABLE low for 0.30 to 0.40 ns during the count (CHARGE_CYCLES 3,
+       CLK high, 50 ps edges, tt). Every flop clears, but ENABLE returns
+       before BIAS_ON's clear reaches the output gates, so FAST_CHARGE
+       re-rises to 0.86 V for 0.2 ns and CLAMP_N to 1.25 V for 0.4 ns.
+       From 0.5 ns on the outputs are clean and the restart is right.
+     - ENABLE and RST_N get a minimum pulse width of 1 ns, high and low, in
+       the pin tables. STA cannot time it, because both pins are false
+       paths. Measured at tt and ss_cold (see below), not at ff.
+     - review run on the routed cells (tt, ss_cold)
+   * - G2
+     - minor
+     - ENABLE low for 0.15 to 0.25 ns. CLAMP_N (an AND3 of ENABLE, RST_N
+       and BIAS_ON) drops to 0.07 V for about 0.3 ns, but run_n, an AND2
+       with 11 fF on it, only falls to 0.28 V or higher, so no flop clears
+       and READY comes on the old schedule.
+     - The pulse width of G1 covers it.
+     - review run on the routed cells (tt)
+   * - G3
+     - minor
+     - On the routed cells an ENABLE that rises up to 0.52 ns before a CLK
+       edge misses that edge (tt), so the longest wake is about 1 ns longer
+       than at the wake bench's phase, 0.5 ns after an edge, which the bench
+       called the worst.
+     - None in the circuit. The wake bench keeps its phase, so that
+       ready_count counts from the next edge at every corner, and its
+       comment states the extra nanosecond. The wake row has about 9 ns to
+       spare.
+     - wake row at every corner

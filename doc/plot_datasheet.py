@@ -53,7 +53,7 @@ TABLE_ROWS = [
 FIGURE_ROWS = [
     ("ac", "gain_4ghz_db", "Gain at 4 GHz (dB)"),
     ("noise", "nf_4ghz_db", "Noise figure at 4 GHz (dB)"),
-    ("wake", "least_charge_cycles", "Least CHARGE_CYCLES that settles"),
+    ("wake_count", "least_charge_cycles", "Least CHARGE_CYCLES that settles"),
     ("wake", "ready_ns", "ENABLE to READY at CHARGE_CYCLES 7 (ns)"),
     ("wake", "idd_seq_off_ua", "Sequencer's share of the power-down current (uA)"),
     ("model", "nf_model_db", "Model noise figure at 4 GHz (dB)"),
@@ -283,11 +283,9 @@ def plot_wake(signoff, output):
 def format_value(value):
     if value is None:
         return "not run"
-    if abs(value) >= 100 or value == int(value):
-        return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
-    if abs(value) < 0.01:
-        return f"{value:.4f}"
-    return f"{value:.2f}"
+    if value == int(value) or abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
 
 
 def write_table(values, output, title):

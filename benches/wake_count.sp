@@ -1,0 +1,74 @@
+Bacwin wake count: READY at CHARGE_CYCLES 5 and the least count that settles
+.include cells/bacwin.spice
+.include benches/fixture.spice
+.include benches/sequencer_cells.spice
+
+* ENABLE as in the wake bench, 0.5 ns after the clock edge at 130 ns
+.param t_enable=130.5n t_disable=700n charge_cycles=5
+.csparam enable_at={t_enable} first_edge={t_clk} period={t_period}
+
+* as in the wake bench, against step-to-step ringing after the clock edges
+.option xmu=0.45
+
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
+
+.control
+save i(vdd) i(vseq) v(ready)
+
+* The count is checked at 5, which a reversed vector would turn into 10. The
+* same run gives the macro's final on current, read well after READY, without
+* the sequencer's own current.
+tran 0.1n 600n 0 0.5n
+meas tran t_ready_5 when v(ready)=0.9 rise=1
+let ready_cycles_5 = floor((t_ready_5 - first_edge)/period) - floor((enable_at - first_edge)/period)
+echo "ready_cycles_5 = $&ready_cycles_5"
+let idd_macro = -i(vdd) - i(vseq)
+meas tran idd_macro_final avg idd_macro from=560n to=600n
+let idd_macro_final_ma = 1e3*idd_macro_final
+echo "idd_macro_final_ma = $&idd_macro_final_ma"
+set idd_final_str = $&idd_macro_final
+
+* Least count that settles: the supply current stays within 2% of its final
+* value from 1 ns after READY, which leaves out the switching of READY itself,
+* to 80 ns after it. A longer count only charges the bias further, so the
+* counts 0 to 7 are bisected, which takes three runs, and 8 stands for none.
+* The sequencer's own current is left out here, because the last falling edge
+* of its gated clock, half a period after READY, draws a spike of several
+* percent for 0.2 ns at every count. The wake bench's wake_ns keeps it.
+setplot const
+let low = 0
+let high = 8
+while low < high
+  let count = floor((low + high)/2)
+  alterparam charge_cycles = $&count
+  reset
+  let t_stop = enable_at + (count + 3)*period + 60e-9
+  tran 0.1n $&t_stop 0 0.5n
+  let idd_now = -i(vdd) - i(vseq)
+  let t_ready_n = 0
+  meas tran t_ready_n when v(ready)=0.9 rise=1
+  let index = length(time) - 1
+  let outside = 0
+  while time[index] > t_ready_n + 1e-9
+    if abs(idd_now[index] - $idd_final_str) > 0.02*$idd_final_str
+      let outside = 1
+      break
+    end
+    let index = index - 1
+  end
+  set outside_str = $&outside
+  destroy $curplot
+  setplot const
+  if $outside_str = 0
+    let high = count
+  else
+    let low = count + 1
+  end
+end
+let least_count = high
+if high > 7
+  let least_count = -1
+end
+echo "least_charge_cycles = $&least_count"
+.endc
+.end

@@ -171,8 +171,8 @@ on the DC block's top plate, which LVS catches.
 | RFOUT | out | To the mixer, 100 fF parallel 2 kohm, about 0.83 V DC |
 | IBIAS | in | 100 uA reference into the pin, open in power-down |
 | CLK | in | 50 MHz |
-| RST_N | in | Reset, active low, asynchronous |
-| ENABLE | in | Burst enable, asynchronous to CLK |
+| RST_N | in | Reset, active low, asynchronous, pulses of at least 1 ns |
+| ENABLE | in | Burst enable, asynchronous to CLK, high and low pulses of at least 1 ns |
 | CHARGE_CYCLES[3:0] | in | Fast-charge length, static, 0 to 15, default tie-off 7; READY follows ENABLE by 2 + CHARGE_CYCLES clock edges |
 | READY | out | Bias settled |
 | VDD, VSS | supply | 1.71 to 1.89 V |
