@@ -87,7 +87,7 @@ class DataError(Exception):
 
 
 def read_values(path):
-    """Rows of spec/values.csv as {(row, corner): value}; samples keep the least value."""
+    """Rows of spec/values.csv as {(row, corner): value}; samples ("tt sample 3") keep the least value."""
     try:
         handle = open(path, newline="")
     except OSError as error:
@@ -102,9 +102,9 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError) as error:
                 raise DataError(f"{path}: bad value in {line}") from error
-            corner = line["where"].split("_sample_")[0]
+            corner = line["where"].split(" sample ")[0]
             key = (line["row"], corner)
-            if "_sample_" in line["where"]:
+            if " sample " in line["where"]:
                 values[key] = min(values.get(key, math.inf), value)
             else:
                 values[key] = value
@@ -281,8 +281,6 @@ def plot_wake(signoff, output):
 
 
 def format_value(value):
-    if value is None:
-        return "not run"
     if value == int(value) or abs(value) >= 1000:
         return f"{value:.0f}"
     return f"{value:.4g}"
@@ -293,7 +291,7 @@ def write_table(values, output, title):
     for row, what, origin in TABLE_ROWS:
         cells = [format_value(values.get((row, corner))) if (row, corner) in values else "" for corner in CORNERS]
         if not any(cells):
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+            raise DataError(f"values.csv: no value of row {row}")
         rows.append((what, origin) + tuple(cells))
     widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)

@@ -19,7 +19,7 @@ class ReadValues(unittest.TestCase):
         self.assertAlmostEqual(values[("gain_mismatch", "ss_hot")], 13.1)
 
     def test_least_sample_in_either_order(self):
-        text = "row,where,value\nnf,tt_sample_1,{}\nnf,tt_sample_2,{}\n"
+        text = "row,where,value\nnf,tt sample 1,{}\nnf,tt sample 2,{}\n"
         for first, second in ((3.0, 2.0), (2.0, 3.0)):
             with tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False) as handle:
                 handle.write(text.format(first, second))
