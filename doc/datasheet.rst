@@ -87,8 +87,8 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of ``signoff run
-signoff/bacwin.toml``, the CI run on a clean clone that the closing table of
-the README names, unless it says otherwise. In that run the ESD pair, the core
+signoff/bacwin.toml``, the CI run (``.ci/run``) on a clean clone of commit
+728fb1a, unless it says otherwise. In that run the ESD pair, the core
 and the follower are simulated from their extracted layouts (capacitance only),
 the bias block from its schematic, the inductors as lumped models, and the
 sequencer as its routed gate-level netlist on the kit's sky130_fd_sc_hd
@@ -144,9 +144,16 @@ clock edge, the latest phase) and falling at 700 ns:
 .. image:: datasheet_wake.png
 
 F_match against chi from the noise model at tt, with the worst in-band noise
-figure of the transistor sweep (``make chi``) at each of its points:
+figure of the transistor sweep (``make chi``, in the same CI run) at each of
+its points:
 
 .. image:: datasheet_chi.png
+
+The model places Lg and Lsh with its own input impedance at each chi, and the
+sweep with the transistors' impedance, so the two curves are not the same
+circuit away from the chosen chi. They differ by 0.07 to 0.10 dB from chi
+0.030 to 0.064 and by more at the ends of the range. Both are flat within
+about 0.05 dB from chi 0.04 to 0.064.
 
 Noise model
 -----------
@@ -214,5 +221,26 @@ transistors, is in the table by corner. The layout of the three drawn blocks:
 Open items
 ----------
 
-Every item that is not met stands in ``signoff/pending``, which CI prints.
-Stretch rows gate nothing and are printed with the others.
+Every row of the specification is met at every corner. Both stretch rows, a
+noise figure of at most 4.0 dB at tt (2.91 dB) and an input 1 dB compression
+point of at least -20 dBm at tt (-17.98 dBm), are met, and they gate nothing.
+``signoff/pending``, which CI prints, holds one item:
+
+``bacwin:faults:esd_pfet_gate_on``
+    The planted fault of the first circuit ties one ESD pfet's gate to VSS in
+    the schematic of bacwin_esd. The rows simulate the pair from its extracted
+    layout, so the patch does not reach them, idd_off does not move and the
+    fault is not caught. It stays in as a listed miss. The schematic with the
+    slip would fail LVS of the pair's own configuration.
+
+The other planted faults are caught: Ls taking Lg's value in the top level
+(S11), the inverted gate of the fast-charge switch across R_ISO (the model
+row), a missing via3 on the DC block's top plate (LVS of the core), and an
+off-by-one in the sequencer's count (its testbench).
+
+Not covered here: the bias block is not drawn, so it is simulated from its
+schematic with estimated wire loads. ngspice has no periodic noise analysis,
+and the noise figure is that of the macro in its on state from .noise. The
+sequencer's junction areas are missing from the kit's cell netlists, so its
+junction leakage is not in idd_off. The minimum pulse width of ENABLE and
+RST_N was measured on the sequencer's transistor cells at tt and ss_cold only.

@@ -519,3 +519,14 @@ before it.
        comment states the extra nanosecond. The wake row has about 9 ns to
        spare.
      - wake row at every corner
+
+Limits of the project's own checks
+----------------------------------
+
+The stability_bias row only catches a stability port coupled to RFOUT without
+a DC block. With the block in place, both operating points of the stability
+bench are equal by construction, so the row reads 0 mV at every corner and
+guards the bench, not the circuit. The wake bench's measuring windows (85 to
+125 ns, 560 to 600 ns and 905 to 985 ns) are numbers tied to its scenario
+(ENABLE at 130.5 ns and falling at 700 ns, CLK from 10 ns every 20 ns) and
+must be moved by hand if the scenario changes.

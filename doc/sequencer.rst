@@ -107,6 +107,30 @@ clock gate is timed as a clock gate (``sta::set_gated_clk_checks_enabled``), so
 its enable has setup and hold checks against CLK, and the bench fails if those
 checks are missing or if any path is unclocked or unconstrained.
 
+Transistor-level simulation
+---------------------------
+
+The wake benches (``benches/wake.sp`` and ``benches/wake_count.sp``) run the
+routed netlist on the kit's sky130_fd_sc_hd transistor netlists, powered from
+the macro's VDD, with the 50 MHz clock running through power-down, so that
+idd_on, idd_off, the wake and the READY counts include the real logic.
+``make seq-gates`` converts ``6_final.v`` with ``benches/seq_netlist.py`` into
+the subcircuit ``bacwin_seq_cells`` in ``build/seq/bacwin_seq_cells.spice``,
+with the kit's definitions of the cells it uses. The ports are those of the
+d_cosim model below, so either can drive the macro. A 0 V source in the
+sequencer's supply, ``VSEQ``, reads its share of the supply current. With
+ENABLE low and the clock running it draws 0.006 uA at tt and 0.016 uA at
+ff_hot in the wake bench, which reads a few nA high at its 0.5 ns step. The
+function bench keeps the d_cosim model, because its 4 GHz transient is long
+already.
+
+A low pulse on ENABLE or RST_N must last at least 1 ns. On the routed cells a
+pulse of 0.3 to 0.4 ns at tt clears the flops but lets FAST_CHARGE and CLAMP_N
+glitch, because the gate that makes run_n filters a pulse that the output
+gates pass. At ss_cold 0.5 ns still glitches and 0.7 ns is clean. An ENABLE
+that rises less than about 0.5 ns before a CLK edge may miss that edge (tt),
+which adds up to about 1 ns to the wake.
+
 Simulation model
 ----------------
 

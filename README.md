@@ -38,9 +38,11 @@ kit's junction model at the drawn area in the top level.
 The figures below are from `signoff run signoff/bacwin.toml` in the CI run on
 a clean clone, with the ESD pair, the core and the follower simulated from
 their extracted layouts (capacitance only) and the bias block from its
-schematic; signoff prints such rows as met "on the schematic" because one block
-is still a schematic. The run ends SIGNOFF OPEN, and the items that it does not
-meet are in `signoff/pending`.
+schematic, and the sequencer's routed netlist on the kit's transistor cells in
+the wake benches; signoff prints such rows as met "on the schematic" because
+one block is still a schematic. Every row is met. The run ends SIGNOFF OPEN
+only because one planted fault is not caught, which is listed in
+`signoff/pending`. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -51,55 +53,65 @@ meet are in `signoff/pending`.
 | Rollett K, least from 0.1 to 20 GHz | at least 1 | 28.3 | 19.5, ff_cold | met |
 | Rollett delta, greatest from 0.1 to 20 GHz | at most 1 | 0.75 | 0.79, ss_hot | met |
 | Supply current on | at most 16 mA (tt) | 9.25 mA | | met |
-| Supply current in power-down | at most 2 uA | 0.0020 uA | 0.0050 uA, ff_hot | met |
-| Enable to READY with the current settled | at most 200 ns | 180.41 ns | 180.43 ns, ss_cold | met |
+| Supply current in power-down, sequencer included | at most 2 uA | 0.0083 uA | 0.0205 uA, ff_hot | met |
+| Enable to READY with the current settled | at most 200 ns | 189.96 ns | 190.10 ns, ss_hot | met |
 | Whole circuit, 4 GHz gain after wake-up | at least 10 dB | 17.23 dB | 16.07 dB, ss_hot | met |
 | Noise figure, stretch | at most 4.0 dB (tt) | 2.91 dB | | met |
 | Input 1 dB compression, stretch | at least -20 dBm (tt) | -17.98 dBm | | met |
-| Model against .noise at 4 GHz | within 0.5 dB | | | not built, pending |
+| Model against .noise at 4 GHz | within 0.5 dB | -0.12 dB | -0.16 dB, ss_hot | met, model and extracted |
 | Sequencer testbench failures and checks | 0, at least 100 | 0 of 6439 | | met |
 | Sequencer unknown outputs after reset | 0 | 0 | | met |
-| Sequencer flow slack and routing | at least 0 ns, 0 | | | not built, pending |
+| Sequencer setup slack, slow and fast, routed | at least 0 ns | 7.50 and 9.21 ns | | met |
+| Sequencer hold slack, slow and fast, routed | at least 0 ns | 0.60 and 0.11 ns | | met |
+| Sequencer routing violations | 0 | 0 | | met |
 | ESD pair alone, pad above VDD at 10 mA (own row) | at most 1.0 V | 0.887 V | 0.986 V, ss_cold | met, extracted |
 | ESD pair alone, pad below VSS at 10 mA (own row) | at most 1.0 V | 0.894 V | 0.958 V, ss_cold | met, extracted |
 | READY edges after ENABLE at CHARGE_CYCLES 7 and 5 (own rows) | 9 and 7 | 9 and 7 | | met |
 | RFOUT DC shift from the stability port (own row) | at most 1 mV | 0 mV | | met |
-| VBIAS before ENABLE, clamped (own row) | at most 10 mV | under 1 nV | 38 nV, ff_hot | met |
+| VBIAS before ENABLE, clamped (own row) | at most 10 mV | 1.1 nV | 38 nV, ff_hot | met |
 
 The stretch rows (noise figure at most 4.0 dB and input 1 dB compression at
 least -20 dBm, both at tt) are printed and gate nothing. The ESD rows drive the
 pair alone through an estimated 1 ohm route from the bond pad, because Lsh
 would carry the bench's current by itself. In an ESD event at the pad Lsh
-carries most of the current: about 0.67 A of a 2 kV human-body pulse in a
-simulation of the schematic with the kit's models, which have no breakdown. The
+carries most of the current: up to 0.63 A of a 2 kV human-body pulse in a
+simulation of the schematic with the kit's models, which have no breakdown
+(`make esd-event`, datasheet). The
 planted ESD fault of the first circuit is no longer caught, because it changes
 the pair's schematic while the rows simulate its layout; it is listed in
 `signoff/pending`. The crossings are in `doc/crossings.rst`.
 
 By corner, on the extracted blocks (the run above) and on the schematic of the
-same circuit with no wire loads (`signoff sim ... --schematic`):
+same circuit with no wire loads (`signoff sim ... --schematic`, run before the
+sequencer moved onto transistors, so it has no wake column):
 
-| Corner | Least gain, extracted / schematic | Worst S11 | Worst NF | Wake | Least CHARGE_CYCLES |
+| Corner | Least gain, extracted / schematic | Worst S11 | Worst NF | Wake, extracted | Least CHARGE_CYCLES, extracted |
 |---|---|---|---|---|---|
-| tt | 16.14 / 17.01 dB | -13.30 / -8.76 dB | 2.91 / 3.14 dB | 180.41 / 180.40 ns | 4 / 3 |
-| ss_hot | 14.41 / 15.76 dB | -13.25 / -9.00 dB | 3.83 / 3.78 dB | 180.31 / 180.31 ns | 4 / 4 |
-| ss_cold | 16.25 / 17.35 dB | -14.06 / -9.22 dB | 2.35 / 2.44 dB | 180.43 / 180.43 ns | 6 / 5 |
-| ff_cold | 17.46 / 17.06 dB | -12.07 / -8.39 dB | 2.18 / 2.41 dB | 180.37 / 180.37 ns | 3 / 3 |
-| ff_hot | 15.92 / 15.91 dB | -12.10 / -8.18 dB | 3.41 / 3.73 dB | 180.37 / 180.35 ns | 3 / 3 |
+| tt | 16.14 / 17.01 dB | -13.30 / -8.76 dB | 2.91 / 3.14 dB | 189.96 ns | 4 |
+| ss_hot | 14.41 / 15.76 dB | -13.25 / -9.00 dB | 3.83 / 3.78 dB | 190.10 ns | 4 |
+| ss_cold | 16.25 / 17.35 dB | -14.06 / -9.22 dB | 2.35 / 2.44 dB | 190.00 ns | 6 |
+| ff_cold | 17.46 / 17.06 dB | -12.07 / -8.39 dB | 2.18 / 2.41 dB | 189.90 ns | 3 |
+| ff_hot | 15.92 / 15.91 dB | -12.10 / -8.18 dB | 3.41 / 3.73 dB | 189.89 ns | 3 |
 
 The input network is tuned on the extracted blocks, so the schematic, which
 lacks the wiring of the pad, the M1 gate and the DC block, is the one that is
-off its match. The least CHARGE_CYCLES is the least count for which the supply
-current stays within 2% from READY on, as the wake bench prints it. The
-default of 7 leaves one cycle at ss_cold, where the extracted blocks need 6.
+off its match. The wake includes the sequencer's own supply current: the bias
+settles by 181 ns at every corner, and the last falling edge of the gated
+clock, half a period after READY, draws 4% of the on current for 0.2 ns. The
+least CHARGE_CYCLES is the least count for which the macro's supply current,
+without the sequencer's, stays within 2% from READY on, as the wake_count bench
+prints it. The default of 7 leaves one cycle at ss_cold, where the extracted
+blocks need 6.
 
-The CI run on a clean clone (`.ci/run`) took 20 minutes of wall time on 8
-cores for `make test` (1200 s), of which `signoff run signoff/bacwin.toml`
-took about 18 minutes: 694 s for the rows and 397 s for the planted faults,
-which rerun the wake and ac benches at every corner. Its longest single bench
-run is the function transient on the extracted blocks, about 8 minutes at
-ss_hot. The chi sweep takes about a minute, and each drawn block's own
-configuration a few seconds.
+The CI run on a clean clone of commit 728fb1a (`.ci/run`, empty HOME) took
+1310 s (22 minutes) of wall time on 8 cores for `make test`, of which `signoff
+run signoff/bacwin.toml` took 813 s for the rows and 317 s for the planted
+faults, which rerun the wake, ac, model and sequencer benches. Its longest
+single bench run is the function transient on the extracted blocks, 606 s at
+ss_hot. The sequencer's flow takes about a minute, the chi sweep about a
+minute, and each drawn block's own configuration a few seconds. An earlier
+run, before the count-5 run and the least-count search left the wake bench,
+took 1819 s (design notes).
 
 ## Noise match
 
@@ -141,6 +153,54 @@ rises again and S11 at the corners gets worse. On the schematic with estimated w
 loads, before the blocks were drawn, the same sweep put the minimum at
 chi = 0.0375 (Ls 0.25 nH): the wiring that the drawn pair adds to the pad
 node (132 fF) and the wiring on the M1 gate moved it.
+
+## Noise model
+
+`model/` computes the macro's noise figure, and Fmin, Rn, Yopt and F_match of
+the amplifier behind Lg, by noisy two-port analysis in scikit-rf. Its bench,
+`model` (`make model-bench`, run by signoff at every corner), takes M1's gm,
+gd0, Cgs, Cgd and fT from an operating point of one finger biased where M1
+sits in the whole circuit, and the channel noise of each device from its own
+.noise at the same corner. The input network is as built: the 80 fF pad, the
+ESD pair, Lsh, Lg and Ls with Q = 10, the DC block and R_ISO. M2 at the cascode
+node, R_L with Lpk, the follower, the extracted wiring and the mixer load are
+included too, and nothing is fitted to the answer. The kit's BSIM4 shows no
+induced gate noise, so the model says so and takes the small gate noise that
+M1's own .noise gives. The closed forms of Section II of the paper
+(`model/paper.py`) check the noise parameters in the tests. The bench then
+runs the whole circuit's .noise at 4 GHz and prints both.
+
+| Corner | Model NF at 4 GHz | .noise NF at 4 GHz | Model less .noise |
+|---|---|---|---|
+| tt | 2.48 dB | 2.60 dB | -0.12 dB |
+| ss_hot | 3.18 dB | 3.34 dB | -0.16 dB |
+| ss_cold | 1.96 dB | 2.07 dB | -0.11 dB |
+| ff_cold | 1.78 dB | 1.86 dB | -0.08 dB |
+| ff_hot | 2.88 dB | 3.00 dB | -0.12 dB |
+
+At tt the model's least worst in-band F_match is at chi = 0.0637 (Ls 0.425 nH,
+2.814 dB), beside the chi of 0.0599 (Ls 0.400 nH) that the transistor sweep
+chose, where the model gives 2.818 dB. At the other corners the model's curve
+is flat enough that its minimum lies at an end of the swept range. The
+planted fault `tests/faults/bias_switch_gate_inverted.patch` drives the
+fast-charge switch across R_ISO from the inverted signal, so that it conducts
+in normal operation. The operating point does not move, but the switch's
+channel noise reaches the M1 gate, and model_nf fails.
+
+## Sequencer
+
+The sequencer (`rtl/bacwin_seq.sv`, `doc/sequencer.rst`) goes through the stock
+OpenROAD flow on sky130hd (`make seq-flow`, `flow/`), with the flow's slow and
+fast corners at ss -40 C 1.60 V and ff -40 C 1.95 V and a 5% derate. The bench
+seq_flow reads the routed design with OpenSTA one corner at a time. The routed
+sequencer has 38 logic cells on a 50 x 50 um die, setup slack of 7.50 and
+9.21 ns and hold slack of 0.60 and 0.11 ns at the slow and fast corners, and no
+routing violation. OpenSTA's power analysis gives 5.3 uW while it wakes the
+macro and 0.03 uW in power-down (tt Liberty). In the wake benches its netlist
+runs on the kit's transistor cells from the macro's VDD with the clock
+running, and it adds 0.006 uA at tt and 0.016 uA at ff_hot to the power-down
+current. The planted logic fault makes the count end one edge late, which the
+self-checking testbench catches.
 
 ## Layout
 
