@@ -139,7 +139,7 @@ Rollett K from 0.1 to 20 GHz, at the five corners:
 .. image:: datasheet_frequency.png
 
 The wake at tt and ss_cold, with ENABLE rising at 130.5 ns (0.5 ns after a
-clock edge, the latest phase) and falling at 700 ns:
+clock edge) and falling at 700 ns:
 
 .. image:: datasheet_wake.png
 
@@ -150,8 +150,9 @@ its points:
 .. image:: datasheet_chi.png
 
 The model places Lg and Lsh with its own input impedance at each chi, and the
-sweep with the transistors' impedance, so the two curves are not the same
-circuit away from the chosen chi. They differ by 0.07 to 0.10 dB from chi
+sweep with the transistors' impedance, so the two curves do not describe the
+same input network (at Ls 0.400 nH the model places Lg at 3.07 nH and Lsh at
+2.42 nH, against 2.856 and 2.331 nH). They differ by 0.07 to 0.10 dB from chi
 0.030 to 0.064 and by more at the ends of the range. Both are flat within
 about 0.05 dB from chi 0.04 to 0.064.
 
