@@ -16,8 +16,33 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), seq_netlist.KIT_S
 KIT_LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), seq_netlist.KIT_LIBERTY)
 
 
+# Faulty netlists, each toy.v with one slip: (text in toy.v, its replacement)
+VARIANTS = {
+    "toy_garbled.v": [("    .B(SEL[0]),\n", "    .B(SEL[0])\n")],
+    "toy_missing_input.v": [("    .RESET_B(RST_N),\n", "")],
+    "toy_open_input.v": [("    .B(SEL[0]),\n", "    .B(),\n")],
+    "toy_swapped.v": [("    .B(SEL[0]),\n    .A(SEL[1]));", "    .B(SEL[1]),\n    .A(SEL[0]));")],
+    "toy_two_drivers.v": [("sky130_fd_sc_hd__nand2_1 _1_ (.Y(_0_),", "sky130_fd_sc_hd__nand2_1 _1_ (.Y(high),")],
+    "toy_undriven.v": [(" wire high;\n", " wire high;\n wire _9_;\n"), ("    .A1(high),", "    .A1(_9_),")],
+    "toy_unknown_cell.v": [("sky130_fd_sc_hd__nand2_1 _1_ (", "sky130_fd_sc_hd__nand7_1 _1_ (")],
+    "toy_wrong_pin.v": [("sky130_fd_sc_hd__nand2_1 _1_ (.Y(_0_),", "sky130_fd_sc_hd__nand2_1 _1_ (.X(_0_),")],
+}
+VARIANT_FOLDER = tempfile.TemporaryDirectory()
+
+
 def case(name):
-    return os.path.join(CASES, name)
+    if name not in VARIANTS:
+        return os.path.join(CASES, name)
+    with open(os.path.join(CASES, "toy.v")) as handle:
+        text = handle.read()
+    for old, new in VARIANTS[name]:
+        if text.count(old) != 1:
+            raise AssertionError(f"{name}: {old!r} is not in toy.v exactly once")
+        text = text.replace(old, new)
+    path = os.path.join(VARIANT_FOLDER.name, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def convert(netlist, ports=PORTS, spice=case("cells.spice"), liberty=case("cells.lib")):
