@@ -3,14 +3,14 @@ noise, its noise figure, the noise parameters of the amplifier behind the input 
 and the chi sweep with the input network placed for power match at each chi."""
 import numpy as np
 import skrf as rf
-from scipy.optimize import minimize
+
+from sizing.chi_sweep import tune
 
 from . import paper
 from .circuit import GROUND, ModelError, Netlist, inductor_impedance, input_impedance, noise_factor
 
 SOURCE_OHM = 50.0
 LS_SWEEP_H = [round(0.10 + 0.025 * step, 3) * 1e-9 for step in range(15)]
-GRID_H = np.arange(1.0, 6.0 + 1e-9, 0.02) * 1e-9
 PAD_NODE, GATE_SIDE_NODE, OUTPUT_NODE = "rfin", "in", "rfout"
 
 
@@ -119,20 +119,10 @@ class Model:
 
     def place_input(self, ls):
         """Lg and Lsh for the least worst in-band S11 with the core's own input impedance at
-        this Ls: the best point of a grid, then refined."""
+        this Ls, by the transistor sweep's own tuner."""
         core = input_impedance(self.amplifier({"ls": ls}))
-        lg, lsh = np.meshgrid(GRID_H, GRID_H, indexing="ij")
-        worst = self.s11_db(core, lg, lsh).max(axis=-1)
-        row, column = np.unravel_index(np.argmin(worst), worst.shape)
-        start = np.array([GRID_H[row], GRID_H[column]]) * 1e9
-
-        def worst_s11(values):
-            return float(self.s11_db(core, values[0] * 1e-9, values[1] * 1e-9).max())
-
-        result = minimize(worst_s11, start, method="Nelder-Mead",
-                          options={"xatol": 1e-4, "fatol": 1e-4, "maxfev": 400})
-        best = result.x if result.fun <= worst[row, column] else start
-        lg, lsh = best * 1e-9
+        lg_nh, lsh_nh = tune(InputNetwork(self, core))
+        lg, lsh = lg_nh * 1e-9, lsh_nh * 1e-9
         return lg, lsh, float(self.s11_db(core, lg, lsh).max())
 
     def m1_coefficients(self, frequency=4e9):
@@ -165,6 +155,17 @@ class Model:
             rows.append({"chi": paper.chi(ls, cgs), "ls": ls, "lg": lg, "lsh": lsh,
                          "fmatch_db": worst_in_band(self.inputs.frequency, nf, band), "s11_max_db": s11})
         return rows
+
+
+class InputNetwork:
+    """The model's input network in the form that sizing/chi_sweep.py tunes, inductors in nH."""
+
+    def __init__(self, model, core_impedance):
+        self.model = model
+        self.core = core_impedance
+
+    def s11_db(self, lg_nh, lsh_nh):
+        return self.model.s11_db(self.core, np.asarray(lg_nh) * 1e-9, np.asarray(lsh_nh) * 1e-9)
 
 
 def worst_in_band(frequencies, values, band=(3.2e9, 4.8e9)):
