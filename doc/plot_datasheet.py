@@ -131,9 +131,9 @@ def read_figures(path):
 
 
 def read_curve(path):
-    """A wrdata file with one scale column and a header line, as {name: [values]}."""
+    """A table with a header line, such as a wrdata file, as {name: [values]}; '#' lines are comments."""
     try:
-        lines = [line.split() for line in open(path) if line.strip()]
+        lines = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise DataError(f"{path}: {error}") from error
     if len(lines) < 3:
@@ -193,27 +193,6 @@ def worst_by_chi(path, corner="tt"):
     return sorted(worst.items())
 
 
-def read_table(path):
-    """A text table with '#' comments and a header line, as {name: [values]}."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise DataError(f"{path}: {error}") from error
-    if len(lines) < 2:
-        raise DataError(f"{path}: no data")
-    header = lines[0]
-    columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise DataError(f"{path}: line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            for name, field in zip(header, fields):
-                columns[name].append(float(field))
-        except ValueError as error:
-            raise DataError(f"{path}: line {number}: {error}") from error
-    return columns
-
-
 def plot_frequency(signoff, output):
     figure, axes = plt.subplots(2, 2, figsize=(9, 6.4))
     panels = [(axes[0][0], "ac", "ac_curves.txt", "gain_db", "Gain, EMF to mixer load (dB)"),
@@ -239,7 +218,7 @@ def plot_frequency(signoff, output):
 
 
 def plot_chi(signoff, sweep, output):
-    model = read_table(os.path.join(run_folder(signoff, "model", "tt"), "model_chi.txt"))
+    model = read_curve(os.path.join(run_folder(signoff, "model", "tt"), "model_chi.txt"))
     transistor = worst_by_chi(sweep, "tt")
     figure, axis = plt.subplots(figsize=(6, 4))
     axis.plot(model["chi"], model["fmatch_db"], color="black", label="model, worst in band")

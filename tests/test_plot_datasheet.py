@@ -79,11 +79,11 @@ class ChiSweep(unittest.TestCase):
             plot_datasheet.worst_by_chi(os.path.join(CASES, "no_such.txt"), "tt")
 
     def test_model_table(self):
-        table = plot_datasheet.read_table(os.path.join(CASES, "model_chi.txt"))
+        table = plot_datasheet.read_curve(os.path.join(CASES, "model_chi.txt"))
         self.assertEqual(table["ls_nh"], [0.1, 0.4])
         self.assertEqual(table["fmatch_db"][1], 2.8178)
         with self.assertRaises(plot_datasheet.DataError):
-            plot_datasheet.read_table(os.path.join(CASES, "garbled_model_chi.txt"))
+            plot_datasheet.read_curve(os.path.join(CASES, "garbled_model_chi.txt"))
 
 
 if __name__ == "__main__":
