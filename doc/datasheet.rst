@@ -230,7 +230,7 @@ point of at least -20 dBm at tt (-17.98 dBm), are met, and they gate nothing.
 ``bacwin:faults:esd_pfet_gate_on``
     The planted fault of the first circuit ties one ESD pfet's gate to VSS in
     the schematic of bacwin_esd. The rows simulate the pair from its extracted
-    layout, so the patch does not reach them, idd_off does not move and the
+    layout, so the patch does not reach them, idd_off stays at 0.006 to 0.020 uA and the
     fault is not caught. It stays in as a listed miss. The schematic with the
     slip would fail LVS of the pair's own configuration.
 
