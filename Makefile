@@ -1,7 +1,11 @@
 # Bacwin build and checks. `make` builds from source and runs the typical
 # benches; `make test` is the full check that CI runs.
 
-PYTHON ?= python3
+# Python packages live in a project-local environment, made from requirements.txt
+# on first use, so a fresh clone with an empty HOME needs nothing else.
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+PYTHON_ENV := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
@@ -9,8 +13,8 @@ PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 SIZING := build/sizing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stability wake wake_count function compression esd
-LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower
+BENCHES := ac noise stability stability_ground wake wake_count function compression esd
+LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower bacwin_decap bacwin_bias
 EXTRACTED := $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell).spice)
 GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device).txt)
 
@@ -19,6 +23,11 @@ GMID_TABLES := $(foreach device,n15 n18 n50 p15 p18 p50,$(SIZING)/gmid_$(device)
 all: seq sizing typical
 
 include mk/seq.mk mk/model.mk mk/flow.mk mk/gates.mk
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 sizing: gmid chi
 
@@ -47,7 +56,7 @@ $(GMID_TABLES) &: sizing/gmid.sp $(SIZING)/models.spice
 
 # The sweep runs on the drawn blocks as extracted, and on the bias block's schematic.
 chi: $(SIZING)/chi.txt
-$(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/chi_cgs.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice signoff/bacwin.limits.toml $(EXTRACTED)
+$(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/chi_cgs.sp sizing/pick_chi.py $(wildcard cells/*.spice) benches/fixture.spice benches/controls_on.spice signoff/bacwin.limits.toml $(EXTRACTED) | $(PYTHON_ENV)
 	mkdir -p $(SIZING)
 	rm -rf $(SIZING)/chi_runs $(SIZING)/chi_points.txt
 	$(PYTHON) sizing/chi_sweep.py $(SIZING) --netlists build/extracted
@@ -57,7 +66,7 @@ $(SIZING)/chi.txt: sizing/chi_sweep.py sizing/chi_point.sp sizing/chi_cgs.sp siz
 
 # drawn blocks, as GDS in build/gds (never committed)
 layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
-build/gds/%.gds: layout/%.py layout/sky130.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/sky130.py layout/draw.py | $(PYTHON_ENV)
 	$(PYTHON) layout/draw.py build/gds $*
 
 # capacitance-only extraction of a drawn block, matched against its schematic
@@ -66,7 +75,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
 	test -s $@
 
 # the committed plots, regenerated on request
-plots: gmid layout
+plots: gmid layout | $(PYTHON_ENV)
 	$(PYTHON) sizing/plot_gmid.py $(SIZING) doc/gmid.png
 	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 
@@ -76,7 +85,7 @@ typical: seq seq-gates layout
 	@head -2 build/signoff/bacwin.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/bacwin.sim.$$bench/spec/table.md; done
 
-unit:
+unit: | $(PYTHON_ENV)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: seq layout seq-flow seq-gates
@@ -89,11 +98,11 @@ crossings: seq seq-gates layout
 # Datasheet curves and table from the last signoff run of signoff/bacwin.toml.
 # `make datasheet` writes the committed files in doc/; CI writes them into build/.
 DATASHEET_RUN ?= build/signoff/bacwin
-datasheet: layout
+datasheet: layout | $(PYTHON_ENV)
 	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) doc
 	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 
-datasheet-check:
+datasheet-check: | $(PYTHON_ENV)
 	mkdir -p build/datasheet
 	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_RUN) build/datasheet
 

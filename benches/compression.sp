@@ -5,7 +5,7 @@ Bacwin compression: 4 GHz gain against available input power, input 1 dB compres
 
 .param emf_amp=0.002 f_tone=4e9 t_tone=0
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
 
 .control
 save v(rfout) v(emf)

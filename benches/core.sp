@@ -1,9 +1,14 @@
 Bacwin core alone: gain at 4.8 GHz from a 50 ohm source through Lg to OUT
 .include cells/bacwin_inductor.spice
 .include cells/bacwin_core.spice
+.include cells/bacwin_decap.spice
 
-* supply, and the core's share of it through the load inductor
-VDD vdd 0 {vdd}
+* supply through a bond wire, decoupled as in the macro, and the core's share of it
+* through the load inductor
+VDD vdd_source 0 {vdd}
+LBOND vdd_source vdd_wire 1n
+RBOND vdd_wire vdd 0.1
+XDECAP vdd 0 bacwin_decap
 VLD vdd vdd_core 0
 XLPK vdd_core ld bacwin_inductor l=5.5n
 
@@ -14,9 +19,8 @@ CPAD pad 0 80f
 XLG pad in bacwin_inductor l=3.147n
 XLS src 0 bacwin_inductor l=0.25n
 
-* bias diode at 1:60 of M1, fed with 100 uA
+* 100 uA into the core's own M_REF
 IREF vdd vbias 100u
-XMREF vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16
 
 * cascode gate, 1.31 V at 1.8 V
 RCTOP vdd vcas 5k
@@ -32,9 +36,11 @@ op
 let core_ma = i(vld)*1e3
 let out_dc = v(out)
 let d1_dc = v(x1.d1)
+let ref_low_dc = v(x1.ref_low)
 echo "core_ma = $&core_ma"
 echo "out_dc_v = $&out_dc"
 echo "d1_dc_v = $&d1_dc"
+echo "ref_low_dc_v = $&ref_low_dc"
 
 ac lin 1 4.8e9 4.8e9
 let gain_4g8 = db(v(out)/v(emf))

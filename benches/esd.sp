@@ -5,7 +5,10 @@ Bacwin ESD: pad voltage of the ESD pair alone with 10 mA forced into and out of 
 * capacitance-only extraction carries.
 .include cells/bacwin_esd.spice
 
-VDD vdd 0 {vdd}
+* supply through a bond wire, as in the macro's other benches
+VDD vdd_source 0 {vdd}
+LBOND vdd_source vdd_wire 1n
+RBOND vdd_wire vdd 0.1
 CPAD pad 0 80f
 RROUTE pad pad_esd 1
 XESD pad_esd vdd 0 bacwin_esd

@@ -3,9 +3,17 @@
 * defaults, which a deck overrides with its own .param lines after the include
 .param emf_ac=1 emf_amp=0 f_tone=4e9 t_tone=0 r_source=50
 .param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n t_period=20n charge_cycles=7
+.param l_ground=0
 
-* supply
-VDD vdd 0 {vdd}
+* supply through a bond wire, 1 nH and 0.1 ohm from the ideal source
+VDD vdd_source 0 {vdd}
+LBOND vdd_source vdd_wire 1n
+RBOND vdd_wire vdd 0.1
+
+* The macro's VSS returns to the bench ground through l_ground, which only the
+* ground case of the stability bench sets. The source, pad and ports stay on the
+* bench ground.
+LGROUND vss 0 {l_ground}
 
 * source EMF through a noiseless 50 ohm; NF adds its 290 K noise by formula
 VEMF emf 0 dc 0 ac {emf_ac} sin(0 {emf_amp} {f_tone} {t_tone} 0 0)
@@ -14,15 +22,12 @@ RSRC emf rfin {r_source} noisy=0
 * bond pad
 CPAD rfin 0 80f
 
-* mixer load
-RMIX rfout 0 2k
-CMIX rfout 0 100f
+* mixer load, returned to the macro's VSS
+RMIX rfout vss 2k
+CMIX rfout vss 100f
 
-* reference: 100 uA from a pfet mirror on its own rail
-VREFRAIL vref 0 1.8
-IREFSET nset 0 100u
-XPSET nset nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPOUT ibias nset vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* reference for IBIAS
+.include reference.spice
 
 * digital inputs, 0.2 ns edges through 50 ohm
 VCLK clk_src 0 pulse(0 {vdd} {t_clk} 0.2n 0.2n {t_period/2-0.2n} {t_period})

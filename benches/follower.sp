@@ -1,8 +1,12 @@
 Bacwin follower alone: gain from the core's load to the mixer at 4.8 GHz
 .include cells/bacwin_follower.spice
+.include cells/bacwin_decap.spice
 
-* supply
-VDD vdd 0 {vdd}
+* supply through a bond wire, decoupled as in the macro
+VDD vdd_source 0 {vdd}
+LBOND vdd_source vdd_wire 1n
+RBOND vdd_wire vdd 0.1
+XDECAP vdd 0 bacwin_decap
 
 * the core's output: 118 ohm of load in parallel with 150 fF
 VEMF emf 0 dc 0 ac 1

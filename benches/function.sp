@@ -9,7 +9,7 @@ Bacwin function: whole circuit woken by the sequencer, then a 4 GHz tone at -30 
 .param t_enable=130.5n charge_cycles=7 emf_amp=0.02 f_tone=4e9 t_tone=310.5n
 .csparam tone_at={t_tone}
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
 
 .control
 save v(rfout) v(emf) v(ready)

@@ -3,4 +3,4 @@
 
 * VSEQ only reads the sequencer's share of i(vdd)
 VSEQ vdd seq_vdd 0
-XSEQ clk rst_n enable cc3 cc2 cc1 cc0 bias_on fast_charge ready clamp_n seq_vdd 0 bacwin_seq_cells
+XSEQ clk rst_n enable cc3 cc2 cc1 cc0 bias_on fast_charge ready clamp_n seq_vdd vss bacwin_seq_cells

@@ -10,7 +10,7 @@ Bacwin wake count: READY at CHARGE_CYCLES 5 and the least count that settles
 * as in the wake bench, against step-to-step ringing after the clock edges
 .option xmu=0.45
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
 
 .control
 save i(vdd) i(vseq) v(ready)
@@ -28,13 +28,15 @@ let idd_macro_final_ma = 1e3*idd_macro_final
 echo "idd_macro_final_ma = $&idd_macro_final_ma"
 set idd_final_str = $&idd_macro_final
 
-* Least count that settles: the supply current stays within 2% of its final
-* value from 1 ns after READY, which leaves out the switching of READY itself,
-* to 80 ns after it. A longer count only charges the bias further, so the
-* counts 0 to 7 are bisected, which takes three runs, and 8 stands for none.
-* The sequencer's own current is left out here, because the last falling edge
-* of its gated clock, half a period after READY, draws a spike of several
-* percent for 0.2 ns at every count. The wake bench's wake_ns keeps it.
+* Least count that settles: the supply current, averaged over one clock period,
+* stays within 2% of its final value from READY, which it leaves out, to 80 ns
+* after it. A longer count only charges the bias further, so the counts 0 to 7 are
+* bisected, which takes three runs, and 8 stands for none. The sequencer's own
+* current is left out, and the average is taken because the bond wire and the
+* decoupling pass the sequencer's edge currents to the supply late and spread out,
+* so the instantaneous difference of the two currents swings by a few percent at
+* each edge while the charge per period stays the sequencer's own. The wake
+* bench's wake_ns keeps the whole instantaneous current.
 setplot const
 let low = 0
 let high = 8
@@ -47,14 +49,17 @@ while low < high
   let idd_now = -i(vdd) - i(vseq)
   let t_ready_n = 0
   meas tran t_ready_n when v(ready)=0.9 rise=1
-  let index = length(time) - 1
   let outside = 0
-  while time[index] > t_ready_n + 1e-9
-    if abs(idd_now[index] - $idd_final_str) > 0.02*$idd_final_str
+  let window = t_ready_n + 1e-9
+  while window + period <= t_stop
+    let window_end = window + period
+    let idd_window = 0
+    meas tran idd_window avg idd_now from=$&window to=$&window_end
+    if abs(idd_window - $idd_final_str) > 0.02*$idd_final_str
       let outside = 1
       break
     end
-    let index = index - 1
+    let window = window + 5e-9
   end
   set outside_str = $&outside
   destroy $curplot

@@ -6,8 +6,9 @@
 .include bacwin_core.spice
 .include bacwin_bias.spice
 .include bacwin_follower.spice
+.include bacwin_decap.spice
 
-.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=2.856n ls=0.400n lsh=2.331n lpk=5.5n
+.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=2.857n ls=0.425n lsh=2.441n lpk=5.5n
 
 * pad protection
 XESD RFIN VDD VSS bacwin_esd
@@ -32,4 +33,7 @@ XFOL OUT RFOUT VFG VBIAS FAST_CHARGE VDD VSS bacwin_follower
 * capacitance-only extraction does not give this junction, so it stays here for the
 * schematic and the extracted follower alike.
 XDPW RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=37.985 perim=24.9
+
+* supply decoupling
+XDECAP VDD VSS bacwin_decap
 .ends bacwin

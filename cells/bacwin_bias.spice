@@ -22,18 +22,13 @@ XFP3 FAST_DUMMY FAST_BUF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16
 
 * input switch
 XIN IBIAS BIAS_ON_BUF VBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts while VBIAS is low
-XIP IBIAS BIAS_ON_B VBIAS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ carries 100 uA with IBIAS at 1.32 V at ss_cold
+* XIP sits in an n-well of its own on IBIAS, so it has no body effect. With the well on
+* VDD, 64 um left IBIAS 0.48 V under VDD at ss_cold, against 0.57 V with the well on IBIAS.
+* Junctions as drawn: IBIAS on the five outer and even strips, whose junction to the well
+* is shorted, VBIAS on the four others.
+XIP IBIAS BIAS_ON_B VBIAS IBIAS sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=11.6 as=9.28 pd=82.9 ps=66.32 $ 100 uA with IBIAS 0.57 V under VDD at ss_cold
 
-* reference diode
-* M_REF is two M1 fingers (2.5 um) at 20 uA/um, gm/ID table nfet L=0.15: VGS 0.80 V, gm/ID 10.7
-* at VDS 0.9 V; with its drain held at 0.38 V it takes VGS = 0.85 V at tt.
-* XMRC, at M2's density and gated by VCAS, holds the M_REF drain where the M1 drain sits, because
-* at L = 0.15 the current moves by 28% between VDS of 0.35 and 0.78 V.
-* The diode node is VBIAS itself, decoupled by the follower's 2 pF. A filter resistor here would
-* leave a tail of tens of ns after the fast charge at ss_cold, and the 2 pF already holds the
-* diode's noise to 0.5% of the output noise in band.
-XMREF REF_LOW VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.25 as=1.45 pd=6 ps=11.16 $ 1:60 with M1, 5.5 mA at tt
-XMRC VBIAS VCAS REF_LOW VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, 30 uA/um
+* The mirror's reference diode and its cascode replica sit in the core beside M1, on VBIAS.
 
 * fast charge switch
 * The switch bypasses R_ISO, so the DC block and M1's gate charge straight from the diode.
@@ -50,9 +45,11 @@ XD2B VGATE FAST_DUMMY VGATE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.4
 * VCAS is the replica gate-source voltage plus 0.3 V on R_C. The current is set by R_TOP,
 * so the drop on R_C depends on the resistor ratio alone.
 XCS CASCODE_TOP CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small drop against R_TOP
-XRT CASCODE_TOP VCAS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 100 uA at tt
-XMR VCAS VCAS CASCODE_SOURCE VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ M2 replica, gm/ID table nfet L=0.15: 30 uA/um, gm/ID 9.2
-XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4.2 kohm, 0.42 V at 100 uA
+* R_TOP and R_C are 1.41 um wide, the kit's contact head next above 1 um, at the length that
+* keeps 4.28 kohm, so VCAS is where it was at 1 um. They match better than at 1 um.
+XRT CASCODE_TOP VCAS VSS sky130_fd_pr__res_high_po w=1.41 l=17.37 $ 4.2 kohm, 100 uA at tt
+XMR VCAS VCAS CASCODE_SOURCE VSS sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ M2 replica, gm/ID table nfet L=0.15: 30 uA/um, gm/ID 9.2
+XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.37 $ 4.2 kohm, 0.42 V at 100 uA
 
 * follower gate bias
 XGP VFG CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against R_B
@@ -63,11 +60,4 @@ XK3 VGATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XK4 VCAS CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the VCAS decoupling in a few ns
 XK5 VFG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
 
-* estimated wire loads
-XWBIAS VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XWGATE VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XWCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XWFG VFG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XWFAST FAST_BUF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XWDUMMY FAST_DUMMY VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends bacwin_bias

@@ -29,6 +29,23 @@ XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=33 as=33 pd=22
 XDM1 SRC VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0 as=3.3 pd=0 ps=22.64
 XDM2 D1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0 as=1.65 pd=0 ps=11.32
 
+* mirror reference and its cascode replica
+* M_REF is two of M1's 120 fingers, so M1 mirrors it at 1:60. XMRC is two M2 fingers and holds
+* REF_LOW where M2 holds D1, because at L = 0.15 the current moves by 28% between VDS of 0.35 and 0.78 V.
+* Junctions as drawn: each outer strip is half the device's and half the next dummy's.
+XMREF REF_LOW VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.825 as=0.825 pd=5.66 ps=5.66
+XMRC VBIAS VCAS REF_LOW VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.825 as=0.825 pd=5.66 ps=5.66
+
+* reference dummies
+* M_REF sits in a diffusion of 16 dummy fingers on each side (sa and sb of 8.0 and 8.5 um), because
+* the kit's BSIM4 stress model puts 15% on the mirror ratio with one dummy a side (sa and sb of 0.8
+* and 1.3 um) against M1's long rows, and 1% with 16. Magic gives no sa or sb, so no simulation here
+* sees it. XMRC has as many, which fit above M_REF's at no cost in area. Every dummy strip and gate
+* is on VSS, except the strips that XMRC's inner dummies share with its REF_LOW sources.
+XDREF VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=13.6125 as=13.6125 pd=93.39 ps=93.39
+XDRC1 REF_LOW VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.825 as=0.825 pd=5.66 ps=5.66
+XDRC2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=30 ad=12.7875 as=12.7875 pd=87.73 ps=87.73
+
 * load
 * R_L 118 ohm as four 471 ohm strips, so ID*R_L is 0.65 V at tt and M2 keeps 0.54 V at ss_hot.
 * LD takes the lumped 5.5 nH series-peaking inductor to VDD, which lifts the gain at 4.8 GHz

@@ -24,6 +24,9 @@ TABLE_ROWS = [
     ("nf", "Noise figure, greatest in band (dB)", "extracted"),
     ("stability_k", "Rollett K, least, 0.1 to 20 GHz", "extracted"),
     ("stability_delta", "Rollett delta, greatest", "extracted"),
+    ("stability_k_ground", "Rollett K, 0.1 nH in VSS (own row)", "extracted"),
+    ("stability_delta_ground", "Rollett delta, 0.1 nH in VSS (own row)", "extracted"),
+    ("ibias_headroom", "VDD less IBIAS pin voltage (V, own row)", "extracted"),
     ("idd_on", "Supply current on (mA)", "extracted"),
     ("idd_off", "Supply current in power-down (uA)", "extracted"),
     ("wake", "Enable to READY, current settled (ns)", "extracted"),
@@ -38,6 +41,7 @@ TABLE_ROWS = [
     ("ready_count_5", "READY edges after ENABLE, CHARGE_CYCLES 5", "extracted"),
     ("stability_bias", "RFOUT DC shift from the stability port (mV)", "extracted"),
     ("clamped_before_enable", "VBIAS before ENABLE (mV)", "extracted"),
+    ("model_chi_bracketed", "Model's least F_match inside the chi sweep", "model"),
     ("seq_bench", "Sequencer testbench failures", "RTL"),
     ("seq_bench_checks", "Sequencer testbench checks", "RTL"),
     ("seq_reset", "Sequencer unknown outputs after reset", "RTL"),
@@ -53,6 +57,9 @@ TABLE_ROWS = [
 FIGURE_ROWS = [
     ("ac", "gain_4ghz_db", "Gain at 4 GHz (dB)"),
     ("noise", "nf_4ghz_db", "Noise figure at 4 GHz (dB)"),
+    ("ac", "ibias_v", "IBIAS pin voltage (V)"),
+    ("ac", "idd_ma", "Supply current, operating point (mA)"),
+    ("stability", "s12_max_db", "Greatest S12, 0.1 to 20 GHz (dB)"),
     ("wake_count", "least_charge_cycles", "Least CHARGE_CYCLES that settles"),
     ("wake", "ready_ns", "ENABLE to READY at CHARGE_CYCLES 7 (ns)"),
     ("wake", "idd_seq_off_ua", "Sequencer's share of the power-down current (uA)"),
@@ -65,6 +72,7 @@ FIGURE_ROWS = [
     ("model", "bopt_4ghz_ms", "Model Bopt at 4 GHz (mS)"),
     ("model", "m1_ft_ghz", "M1 fT (GHz)"),
     ("model", "chi_model_opt", "chi at the model's least worst in-band F_match"),
+    ("model", "ls_model_opt_nh", "Ls at the model's least worst in-band F_match (nH)"),
 ]
 
 # figures of the sequencer's flow, which has no corner
@@ -193,6 +201,39 @@ def worst_by_chi(path, corner="tt"):
     return sorted(worst.items())
 
 
+def s11_bound(path, limit):
+    """The least chi of the transistor sweep from which the greatest S11 over the band and every
+    corner stays at or under limit for every larger chi; None if the last point misses."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    if not lines or lines[0][:1] != ["chi"]:
+        raise DataError(f"{path}: no header")
+    header = lines[0]
+    try:
+        chi_at, s11_at = header.index("chi"), header.index("s11_db")
+    except ValueError as error:
+        raise DataError(f"{path}: {error}") from error
+    worst = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            chi, s11 = float(fields[chi_at]), float(fields[s11_at])
+        except ValueError as error:
+            raise DataError(f"{path}:{number}: {error}") from error
+        worst[chi] = max(worst.get(chi, -math.inf), s11)
+    if not worst:
+        raise DataError(f"{path}: no points")
+    bound = None
+    for chi in sorted(worst, reverse=True):
+        if worst[chi] > limit:
+            break
+        bound = chi
+    return bound
+
+
 def plot_frequency(signoff, output):
     figure, axes = plt.subplots(2, 2, figsize=(9, 6.4))
     panels = [(axes[0][0], "ac", "ac_curves.txt", "gain_db", "Gain, EMF to mixer load (dB)"),
@@ -211,27 +252,35 @@ def plot_frequency(signoff, output):
     axes[1][1].set_yscale("log")
     axes[1][1].set_xscale("log")
     axes[0][0].legend(fontsize=8)
-    figure.suptitle("Extracted blocks, bias schematic, signoff run of signoff/bacwin.toml", fontsize=10)
+    figure.suptitle("Extracted blocks, VDD through 1 nH and 0.1 ohm, signoff run of signoff/bacwin.toml", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)
 
 
 def plot_chi(signoff, sweep, output):
-    model = read_curve(os.path.join(run_folder(signoff, "model", "tt"), "model_chi.txt"))
-    transistor = worst_by_chi(sweep, "tt")
-    figure, axis = plt.subplots(figsize=(6, 4))
-    axis.plot(model["chi"], model["fmatch_db"], color="black", label="model, worst in band")
-    for column, label, style in (("nf_3g2_db", "model, 3.2 GHz", ":"), ("nf_4g0_db", "model, 4.0 GHz", "--"),
-                                 ("nf_4g8_db", "model, 4.8 GHz", "-.")):
-        axis.plot(model["chi"], model[column], color="grey", linestyle=style, label=label)
-    axis.plot([point[0] for point in transistor], [point[1] for point in transistor], "o", color="tab:red",
-              label="transistor sweep, worst in band")
-    axis.set_xlabel("chi at 4 GHz")
-    axis.set_ylabel("F_match, noise figure (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title("tt, extracted blocks, input network placed for match at each chi", fontsize=9)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
+    bound = s11_bound(sweep, -7.0)
+    for corner in CORNERS:
+        model = read_curve(os.path.join(run_folder(signoff, "model", corner), "model_chi.txt"))
+        least = min(range(len(model["chi"])), key=lambda index: model["fmatch_db"][index])
+        axes[0].plot(model["chi"], model["fmatch_db"], color=COLOURS[corner], label=corner)
+        axes[0].plot(model["chi"][least], model["fmatch_db"][least], "o", color=COLOURS[corner])
+        transistor = worst_by_chi(sweep, corner)
+        least = min(range(len(transistor)), key=lambda index: transistor[index][1])
+        axes[1].plot([point[0] for point in transistor], [point[1] for point in transistor], ".-",
+                     color=COLOURS[corner], label=corner)
+        axes[1].plot(transistor[least][0], transistor[least][1], "o", color=COLOURS[corner])
+    for axis in axes:
+        if bound is not None:
+            axis.axvspan(0, bound, color="grey", alpha=0.15, label="S11 above -7 dB at a corner")
+        axis.set_xlabel("chi at 4 GHz")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("Worst in-band noise figure (dB)")
+    axes[0].set_title("model, input network placed at each corner", fontsize=9)
+    axes[1].set_title("transistor sweep, input network placed at tt", fontsize=9)
+    axes[1].legend(fontsize=8)
+    figure.suptitle("F_match against chi, dots at each curve's least value", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)

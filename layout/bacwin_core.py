@@ -1,8 +1,12 @@
 """Layout of bacwin_core, the cascode amplifier core."""
+import math
+
 from sky130 import Layout, mim, mos_row, res_high_po, tap_ring
 
 FINGER_W = 2.5
 GATE_L = 0.15
+STRIP = 0.33
+REF_DUMMIES = 16  # on each side of M_REF, so that its stress matches that of M1's long rows
 RL_PITCH = 2.0
 
 
@@ -55,6 +59,40 @@ def stack_to_met4(layout, x0, y0, x1, y1):
     layout.rect("met3", x0, y0, x1, y1)
     layout.cuts("via3", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     layout.rect("met4", x0, y0, x1, y1)
+
+
+def dummy_run(layout, x_from, y0, count, step, tie_y):
+    """Dummy fingers that carry a row's diffusion on from its outer strip edge at x_from, leftwards
+    (step -1) or rightwards (step 1), on M1's finger and strip.
+
+    A poly bar above the row joins the gates, and li joins the bar and every strip to a tap strip at
+    tie_y, above or below the row. Returns the far edge of the diffusion.
+    """
+    pitch = GATE_L + STRIP
+    far = x_from + step * count * pitch
+    x0, x1 = sorted((x_from, far))
+    layout.rect("diff", x0, y0, x1, y0 + FINGER_W)
+    layout.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + FINGER_W + 0.125)
+
+    # gates and their bar, contacted along its length
+    top = y0 + FINGER_W
+    gates = [sorted((x_from + step * index * pitch, x_from + step * (index * pitch + GATE_L)))
+             for index in range(count)]
+    for gate_x0, gate_x1 in gates:
+        layout.rect("poly", gate_x0, y0 - 0.13, gate_x1, top + 0.11)
+    bar_x0, bar_x1 = min(gate[0] for gate in gates), max(gate[1] for gate in gates)
+    layout.rect("poly", bar_x0, top + 0.11, bar_x1, top + 0.44)
+    layout.cuts("licon", bar_x0 + 0.08, top + 0.19, bar_x1 - 0.08, top + 0.36)
+    li_x0, li_x1 = sorted((x_from, far - step * 0.08))
+    layout.rect("li", li_x0, top + 0.19, li_x1, top + 0.36)
+
+    # strips, each in li from the bar to the tap strip
+    for index in range(count):
+        edge = x_from + step * (index * pitch + GATE_L)
+        centre = edge + step * STRIP / 2
+        layout.cuts("licon", centre - 0.085, y0 + 0.06, centre + 0.085, top - 0.06)
+        layout.rect("li", centre - 0.085, min(y0 - 0.02, tie_y), centre + 0.085, max(top + 0.36, tie_y))
+    return far
 
 
 def draw():
@@ -110,21 +148,37 @@ def draw():
     ld_y0 = heads[0][1][3] - 0.5
     layout.rect("met1", heads[0][1][0], ld_y0, heads[-1][1][2], ld_y0 + 0.5)
 
-    # substrate ring and the tap strip between M1 and M2
-    inner = (-1.1, -1.9, m1_x1 + 1.1, ld_y0 + 1.4)
+    # M_REF in line with M1, and XMRC above it in line with M2
+    # M_REF's drain bus is XMRC's source bus (REF_LOW), as M1's is M2's (D1).
+    ref_gap = m1_x1 + 0.57
+    ref_x0 = m1_x1 + 1.14 + REF_DUMMIES * (GATE_L + STRIP)
+    mref = mos_row(layout, "n", ref_x0, 0.0, FINGER_W, GATE_L, 2, dummies=False)
+    mrc = mos_row(layout, "n", ref_x0, m2_y0, FINGER_W, GATE_L, 2, dummies=False)
+    ref_x1 = mref.strips[-1][1]
+    for y0, tie_y in ((0.0, top + 0.6), (m2_y0, top + 0.94)):
+        left = dummy_run(layout, ref_x0, y0, REF_DUMMIES, -1, tie_y)
+        right = dummy_run(layout, ref_x1, y0, REF_DUMMIES, 1, tie_y)
+        layout.rect("npc", left - 0.02, y0 + FINGER_W + 0.09, right + 0.02, y0 + FINGER_W + 0.46)
+    riser = (right + 0.2, right + 0.8)
+
+    # substrate ring and the tap strips between M1 and M2 and beside M_REF
+    # The ring grows by whole contact pitches, so that the contacts at its corners keep their enclosure.
+    inner = (-1.1, -1.9, m1_x1 + 1.1 + 0.34 * math.ceil((right - m1_x1) / 0.34), ld_y0 + 1.4)
     ring = tap_ring(layout, "p", *inner)
     tap_strip(layout, inner[0], top + 0.6, inner[2], top + 0.94)
     tap_strip(layout, middle - 0.17, 0.0, middle + 0.17, top + 0.6)
+    tap_strip(layout, ref_gap - 0.17, 0.0, ref_gap + 0.17, top + 0.6)
 
-    # end dummies: their outer strips and gates on VSS, in li to the ring or the middle strip
+    # end dummies: their outer strips and gates on VSS, in li to the ring or a tap strip
     def centre_of(strip):
         return (strip[0] + strip[1]) / 2
     layout.rect("li", inner[0], 0.9, centre_of(m1_left.strips[0]), 1.2)
     layout.rect("li", centre_of(m1_left.strips[-1]) - 0.085, 0.9, middle, 1.2)
     layout.rect("li", middle, 0.9, centre_of(m1_right.strips[0]) + 0.085, 1.2)
-    layout.rect("li", centre_of(m1_right.strips[-1]) - 0.085, 0.9, inner[2], 1.2)
+    layout.rect("li", centre_of(m1_right.strips[-1]) - 0.085, 0.9, ref_gap, 1.2)
     layout.rect("li", inner[0], m2_y0 + 0.9, centre_of(m2.strips[0]), m2_y0 + 1.2)
-    layout.rect("li", centre_of(m2.strips[-1]) - 0.085, m2_y0 + 0.9, inner[2], m2_y0 + 1.2)
+    layout.rect("li", centre_of(m2.strips[-1]) - 0.085, m2_y0 + 0.9, m2_x1 + 1.3, m2_y0 + 1.2)
+    layout.rect("li", m2_x1 + 1.0, top + 0.94, m2_x1 + 1.3, m2_y0 + 1.2)
 
     # R_ISO beside the ring, its lower head on the VGATE strap
     riso_x = ring[0] - 1.3
@@ -154,11 +208,37 @@ def draw():
     layout.rect("met2", m2_x1 + 0.8, m2_y0 - 0.42, vcas_x + 0.2, m2_y0 - 0.13)
     layout.rect("met2", vcas_x - 0.2, -3.4, vcas_x + 0.2, m2_y0 - 0.13)
     stack_to_met4(layout, vcas_x - 0.35, -3.4, vcas_x + 0.35, -2.7)
-    layout.rect("met4", ccas_top[2] - 0.5, ccas_top[3] - 0.5, vcas_x + 0.35, -2.7)
+    layout.rect("met4", ccas_top[2] - 0.5, ccas_top[3] - 0.5, ccas_top[2] + 0.5, -2.7)
+    layout.rect("met4", ccas_top[2] - 0.5, -3.4, vcas_x + 0.35, -2.7)
     vss_x = (ccas_bottom[0] + ccas_bottom[2]) / 2
     layout.rect("met3", vss_x - 2.0, ccas_bottom[3] - 0.5, vss_x + 2.0, ring[1] - 0.2)
     layout.rect("met1", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] + 0.1)
     layout.via("met1", "met3", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] - 0.2)
+
+    # M_REF's sources to the ring
+    layout.rect("met1", mref.bottom_bus[0], inner[1], mref.bottom_bus[2], mref.bottom_bus[1])
+
+    # gates of M_REF (VBIAS) and XMRC (VCAS), each through a pad under the drain strip
+    for row, y0 in ((mref, 0.0), (mrc, m2_y0)):
+        gate_x0, gate_x1 = row.gates[0][0], row.gates[-1][1]
+        drain = (row.strips[1][0] + row.strips[1][1]) / 2
+        layout.rect("li", gate_x0, y0 - 0.55, gate_x1, y0 - 0.19)
+        layout.rect("met1", drain - 0.2, y0 - 0.455, drain + 0.2, y0 - 0.19)
+        layout.rect("mcon", drain - 0.085, y0 - 0.41, drain + 0.085, y0 - 0.24)
+        layout.rect("via", drain - 0.075, y0 - 0.4, drain + 0.075, y0 - 0.25)
+        layout.rect("met2", drain - 0.3, y0 - 0.47, drain + 0.3, y0 - 0.13)
+
+    # VBIAS from R_ISO's upper head, along the top of the ring, to XMRC's drain and M_REF's gate
+    mref_drain = (mref.strips[1][0] + mref.strips[1][1]) / 2
+    layout.rect("met2", mref_drain - 0.3, -0.47, riser[1], -0.13)
+    layout.rect("via2", riser[0] + 0.2, -0.4, riser[0] + 0.4, -0.2)
+    layout.rect("met1", mrc.top_bus[0], mrc.top_bus[1], riser[1], mrc.top_bus[3])
+    layout.via("met1", "met3", riser[0], mrc.top_bus[1], riser[1], mrc.top_bus[3])
+    vbias_y = ld_y0 + 0.7
+    layout.rect("met3", riser[0], -0.6, riser[1], vbias_y + 0.5)
+    layout.rect("met3", riso_x - 0.3, vbias_y, riser[1], vbias_y + 0.5)
+    layout.rect("met3", riso_x - 0.3, riso_top[3] - 0.6, riso_x + 0.3, vbias_y + 0.5)
+    layout.via("met1", "met3", riso_x - 0.3, riso_top[3] - 0.6, riso_x + 0.3, riso_top[3])
 
     # VDD has no device in the core; a met1 stub carries its label
     vdd_y = ring[3] + 0.6
@@ -175,4 +255,5 @@ def draw():
     layout.label("met3", "IN", cdc_bottom[0] + 0.1, (cdc_bottom[1] + cdc_bottom[3]) / 2)
     layout.label("met4", "VCAS", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2)
     layout.label("met1", "D1", 5.0, top + 0.85, pin=False)
+    layout.label("met1", "REF_LOW", mref_drain, top + 0.85, pin=False)
     return layout

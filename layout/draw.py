@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""Draw the layouts of bacwin_esd, bacwin_core and bacwin_follower into GDS files."""
+"""Draw the layouts of the drawn blocks into GDS files."""
 import argparse
 import importlib
 import os
 import sys
 
-CELLS = ["bacwin_esd", "bacwin_core", "bacwin_follower"]
+CELLS = ["bacwin_esd", "bacwin_core", "bacwin_follower", "bacwin_decap", "bacwin_bias"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="folder for CELL.gds")
-    parser.add_argument("cells", nargs="*", default=CELLS, help="cells to draw (default: all three)")
+    parser.add_argument("cells", nargs="*", default=CELLS, help="cells to draw (default: all)")
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in CELLS]
     if unknown:

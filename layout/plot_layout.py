@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ["bacwin_esd", "bacwin_core", "bacwin_follower"]
+CELLS = ["bacwin_esd", "bacwin_core", "bacwin_follower", "bacwin_bias", "bacwin_decap"]
 # drawn from the bottom up: (name, layer, datatype, colour, alpha)
 LAYERS = [("dnwell", 64, 18, "#8c6d31", 0.25), ("nwell", 64, 20, "#bcbd22", 0.25),
           ("diff", 65, 20, "#2ca02c", 0.6), ("tap", 65, 44, "#98df8a", 0.6), ("poly", 66, 20, "#d62728", 0.6),
@@ -25,7 +25,7 @@ def main(argv=None):
     parser.add_argument("folder", help="folder with CELL.gds")
     parser.add_argument("output", help="PNG to write")
     args = parser.parse_args(argv)
-    figure, axes = plt.subplots(1, len(CELLS), figsize=(12, 4.2))
+    figure, axes = plt.subplots(1, len(CELLS), figsize=(3.3 * len(CELLS), 4.2))
     for axis, cell_name in zip(axes, CELLS):
         path = os.path.join(args.folder, f"{cell_name}.gds")
         try:

@@ -236,11 +236,13 @@ def mim(layout, x0, y0, w, l):
 
 # contact heads of res_high_po by width: licon slot centres, mcon columns and the met1 half width
 _HEADS = {0.35: ([0.0], [0.0], 0.125), 0.69: ([0.0], [-0.18, 0.18], 0.295),
-          1.41: ([-0.355, 0.355], [-0.54, -0.18, 0.18, 0.54], 0.655)}
+          1.41: ([-0.355, 0.355], [-0.54, -0.18, 0.18, 0.54], 0.655),
+          5.73: ([round(-2.485 + 0.71 * slot, 3) for slot in range(8)],
+                 [round(-2.52 + 0.36 * column, 2) for column in range(15)], 2.815)}
 
 
 def res_high_po(layout, x_centre, y0, w, l):
-    """Vertical res_high_po of width w (0.35, 0.69 or 1.41) and body length l from y0. Returns the met1 heads."""
+    """Vertical res_high_po of width w (0.35, 0.69, 1.41 or 5.73) and body length l from y0. Returns the met1 heads."""
     slots, columns, half_m1 = _HEADS[w]
     half = w / 2
     y_mid = y0 + 2.08 + l / 2

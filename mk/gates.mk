@@ -10,7 +10,7 @@ SEQ_CELL_PORTS := CLK RST_N ENABLE 'CC3=CHARGE_CYCLES[3]' 'CC2=CHARGE_CYCLES[2]'
 seq-gates: $(SEQ_CELLS_NETLIST)
 
 # The ports follow benches/bacwin_seq.spice, so the wake bench can take either model.
-build/seq/bacwin_seq_cells.spice: build/flow/results/sky130hd/bacwin_seq/base/6_final.v benches/seq_netlist.py
+build/seq/bacwin_seq_cells.spice: build/flow/results/sky130hd/bacwin_seq/base/6_final.v benches/seq_netlist.py | $(PYTHON_ENV)
 	$(PYTHON) benches/seq_netlist.py $< $@ --top bacwin_seq --name bacwin_seq_cells \
 	    --spice $(SEQ_CELL_KIT)/spice/sky130_fd_sc_hd.spice \
 	    --liberty $(SEQ_CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \

@@ -4,13 +4,13 @@ and the chi sweep with the input network placed for power match at each chi."""
 import numpy as np
 import skrf as rf
 
-from sizing.chi_sweep import tune
+from sizing.chi_sweep import LS_NH, tune
 
 from . import paper
 from .circuit import GROUND, ModelError, Netlist, inductor_impedance, input_impedance, noise_factor
 
 SOURCE_OHM = 50.0
-LS_SWEEP_H = [round(0.10 + 0.025 * step, 3) * 1e-9 for step in range(15)]
+LS_SWEEP_H = [ls * 1e-9 for ls in LS_NH]
 PAD_NODE, GATE_SIDE_NODE, OUTPUT_NODE = "rfin", "in", "rfout"
 
 
@@ -68,6 +68,8 @@ class Model:
                 netlist.resistor(*nodes, element["value"])
             elif kind == "inductor":
                 netlist.inductor(*nodes, values.get(name, element["value"]))
+            elif kind == "wire":
+                netlist.wire(*nodes, element["value"])
             elif kind == "block":
                 netlist.admittance_block(nodes, self.inputs.block_admittance(name, len(nodes)))
             else:
@@ -87,7 +89,9 @@ class Model:
         return self.netlist(values, without_pad=True).two_port(GATE_SIDE_NODE, OUTPUT_NODE)
 
     def pad_admittance(self):
-        """Everything on the pad node except Lg and Lsh, against ground."""
+        """Everything on the pad node except Lg and Lsh, against ground. A block from the pad to
+        another node (the ESD pair to VDD) counts with that node held at AC ground, which the
+        decoupling makes true within about 1% in band; this only places Lg and Lsh."""
         total = np.zeros_like(self.omega, dtype=complex)
         for element in self.inputs.elements:
             nodes = element["nodes"]
@@ -100,6 +104,8 @@ class Model:
                 total += 1 / element["value"]
             elif element["kind"] == "block" and nodes == [PAD_NODE]:
                 total += self.inputs.block_admittance(element["name"], 1)[:, 0, 0]
+            elif element["kind"] == "block" and len(nodes) == 2 and nodes[0] == PAD_NODE:
+                total += self.inputs.block_admittance(element["name"], 2)[:, 0, 0]
             else:
                 raise ModelError(f"{element['name']}: only shunt elements may sit on the pad")
         return total

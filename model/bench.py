@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from sizing.pick_chi import S11_BOUND_DB
+
 from . import inputs as model_inputs
 from . import paper, spice
 from .bacwin import Model, least, nearest
@@ -21,15 +23,17 @@ FREQUENCIES = (3.2e9, 4.8e9, 17)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 BOLTZMANN = 1.380649e-23
 
-# Nets of the top level that are AC ground for the small-signal model: the supplies, the
-# follower's gate bias VFG (held at VDD by the bias block's pfet) and the static controls.
-AC_GROUND = {"vdd", "vss", "vfg", "fast_charge", "bias_on", "clamp_n", "ibias"}
+# Nets of the top level that are AC ground for the small-signal model: VSS, the follower's
+# gate bias VFG (held at VDD by the bias block's pfet, whose decoupling and bond wire the
+# model leaves out there) and the static controls. VDD is a node of its own, fed through
+# the fixture's bond wire and decoupled by bacwin_decap.
+AC_GROUND = {"vss", "vfg", "fast_charge", "bias_on", "clamp_n", "ibias"}
 # The follower's own switch driver holds this net at a rail.
 AC_GROUND_INSIDE = {"fast_charge_b"}
 MODEL_NODES = {"rfin": "rfin", "rfout": "rfout", "in": "in", "src": "src", "out": "out", "ld": "ld",
-               "vbias": "vbias", "vgate": "vgate", "vcas": "vcas"}
+               "vbias": "vbias", "vgate": "vgate", "vcas": "vcas", "vdd": "vdd", "vdd_wire": "vdd_wire"}
 # ngspice names of the top level's nets, instance X1 in the deck
-SPICE_NETS = {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "0", "fast_charge": "fast_charge",
+SPICE_NETS = {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "vss", "fast_charge": "fast_charge",
               "bias_on": "bias_on", "clamp_n": "clamp_n", "ibias": "ibias"}
 NOISE_THRESHOLD_A = 1e-6
 DEVICE_QUANTITIES = ["gm", "gds", "gmbs", "id", "cdd", "cdg", "cds", "cdb", "cgd", "cgg", "cgs", "cgb",
@@ -155,7 +159,7 @@ def whole_circuit(folder, header, netlist, design, nets):
              design.inductor_text, design.top_deck_text(),
              f".include {os.path.abspath('benches/fixture.spice')}",
              f".include {os.path.abspath('benches/controls_on.spice')}",
-             "X1 rfin rfout ibias bias_on fast_charge clamp_n vdd 0 bacwin", ".control", "op"]
+             "X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin", ".control", "op"]
     names = {}
     for index, net in enumerate(voltages):
         if net == "0":
@@ -308,7 +312,7 @@ def extra_blocks(design, dc):
     for item in design.instances:
         if item["model"] in ("bacwin_core", "bacwin_follower", "bacwin_bias", "bacwin_inductor"):
             continue
-        if item["model"] == "bacwin_esd" or item["model"].startswith("sky130_fd_pr__"):
+        if item["model"] in ("bacwin_esd", "bacwin_decap") or item["model"].startswith("sky130_fd_pr__"):
             nodes, bias = [], []
             for net in item["nets"]:
                 nodes.append(GROUND if net in AC_GROUND else MODEL_NODES[net])
@@ -321,19 +325,23 @@ def extra_blocks(design, dc):
     return extras
 
 
+FIXTURE_ELEMENTS = {"cpad": "capacitor", "rmix": "resistor", "cmix": "capacitor", "lbond": "wire", "rbond": "resistor"}
+
+
 def fixture_elements():
-    """The bench's pad capacitor and mixer load (benches/fixture.spice)."""
+    """The bench's pad capacitor, mixer load and the bond wire that feeds VDD
+    (benches/fixture.spice). The ideal supply is AC ground."""
     found = []
     for line in spice.logical_lines(open("benches/fixture.spice").read()):
         words = line.split()
         name = words[0].lower()
-        if name in ("cpad", "rmix", "cmix"):
-            nodes = [word.lower() for word in words[1:3]]
-            found.append({"kind": "capacitor" if name[0] == "c" else "resistor", "name": name,
-                          "nodes": [MODEL_NODES[nodes[0]], GROUND if nodes[1] == "0" else MODEL_NODES[nodes[1]]],
+        if name in FIXTURE_ELEMENTS:
+            nodes = [GROUND if word.lower() in ("0", "vss", "vdd_source") else MODEL_NODES[word.lower()]
+                     for word in words[1:3]]
+            found.append({"kind": FIXTURE_ELEMENTS[name], "name": name, "nodes": nodes,
                           "value": spice.value(words[3])})
-    if sorted(element["name"] for element in found) != ["cmix", "cpad", "rmix"]:
-        raise BenchError("benches/fixture.spice: CPAD, RMIX and CMIX not all found")
+    if sorted(element["name"] for element in found) != sorted(FIXTURE_ELEMENTS):
+        raise BenchError(f"benches/fixture.spice: {', '.join(name.upper() for name in FIXTURE_ELEMENTS)} not all found")
     return found
 
 
@@ -455,6 +463,13 @@ def run_model(model_folder, folder, circuit_nf, design, notes):
 
     rows = model.chi_sweep()
     best = least(rows, "fmatch_db")
+    # the least F_match must lie inside the sweep, not at either end of it
+    bracketed = 1 if 0 < rows.index(best) < len(rows) - 1 else 0
+    # At low chi the placed input misses the match, and the placement can land on either of
+    # two families of Lg and Lsh with nearly the same S11, so the least is also taken over
+    # the points that hold the sweep's S11 bound.
+    matched = [row for row in rows if row["s11_max_db"] <= S11_BOUND_DB]
+    best_matched = least(matched, "fmatch_db") if matched else None
     chi_chosen = paper.chi(ls, coefficients["cgs"])
 
     for note in notes:
@@ -473,8 +488,13 @@ def run_model(model_folder, folder, circuit_nf, design, notes):
         "m1_gamma": coefficients["gamma"], "m1_delta": coefficients["delta"],
         "m1_fmin_paper_db": 10 * math.log10(fmin_paper), "m1_fmatch_paper_db": 10 * math.log10(fmatch_paper),
         "chi_model_opt": best["chi"], "ls_model_opt_nh": 1e9 * best["ls"],
-        "fmatch_model_opt_db": best["fmatch_db"], "chi_chosen": chi_chosen, "ls_chosen_nh": 1e9 * ls,
+        "fmatch_model_opt_db": best["fmatch_db"], "chi_model_bracketed": bracketed,
+
+        "chi_chosen": chi_chosen, "ls_chosen_nh": 1e9 * ls,
     }
+    if best_matched:
+        figures["chi_model_opt_matched"] = best_matched["chi"]
+        figures["ls_model_opt_matched_nh"] = 1e9 * best_matched["ls"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

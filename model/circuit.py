@@ -64,6 +64,10 @@ class Netlist:
     def inductor(self, node_a, node_b, inductance):
         self.impedance(node_a, node_b, inductor_impedance(inductance, self.omega))
 
+    def wire(self, node_a, node_b, inductance):
+        """A bond wire's inductance, lossless; its resistance is a resistor of its own."""
+        self.impedance(node_a, node_b, 1j * self.omega * inductance, noise=None)
+
     def admittance_block(self, nodes, admittance, noisy=True):
         """A measured passive block of one or two ports (admittance matrix against ground),
         thermal at the circuit's temperature."""

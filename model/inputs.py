@@ -1,7 +1,7 @@
 """The model's input files, as the model bench writes them.
 
 operating_point.txt holds one "name = number" a line, elements.txt one element a line
-(kind, name, nodes, and a value for capacitors, resistors and inductors), and spectra.txt a
+(kind, name, nodes, and a value for capacitors, resistors, inductors and wires), and spectra.txt a
 table with a header line whose first column is the frequency. Comment lines start with "#".
 """
 import math
@@ -14,7 +14,7 @@ from .circuit import ModelError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ASSIGNMENT = re.compile(rf"^([A-Za-z_][\w.]*) = ({NUMBER})$")
-ELEMENT_NODES = {"capacitor": 2, "resistor": 2, "inductor": 2, "block": None, "device": 4}
+ELEMENT_NODES = {"capacitor": 2, "resistor": 2, "inductor": 2, "wire": 2, "block": None, "device": 4}
 DEVICE_PARAMETERS = ["count", "gm", "gds", "gmbs", "id", "gd0",
                      "cdd", "cdg", "cds", "cdb", "cgd", "cgg", "cgs", "cgb",
                      "csd", "csg", "css", "csb", "cbd", "cbg", "cbs", "cbb",
@@ -62,7 +62,7 @@ def read_elements(path):
         if kind not in ELEMENT_NODES or len(words) < 3:
             raise ModelError(f"{path}:{number}: not an element: {line!r}")
         count = ELEMENT_NODES[kind]
-        if kind in ("capacitor", "resistor", "inductor"):
+        if kind in ("capacitor", "resistor", "inductor", "wire"):
             if len(words) != 5:
                 raise ModelError(f"{path}:{number}: {kind} needs a name, two nodes and a value")
             try:

@@ -25,8 +25,12 @@ import numpy as np
 from scipy.optimize import minimize
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LS_NH = [round(0.10 + 0.025 * step, 3) for step in range(15)]
+# Ls from 0.025 to 0.7 nH, finer where the least F_match of the corners lies (0.3 to
+# 0.5 nH), so that the sweep brackets it at every corner.
+LS_NH = [0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.375, 0.4, 0.425, 0.45, 0.5, 0.6, 0.7]
 PROBE_NH = (3.0, 2.5)
+PROBES = 4
+SETTLED_NH = 0.005
 GRID_NH = np.arange(1.0, 6.0 + 1e-9, 0.02)
 SOURCE_OHM = 50.0
 Q_INDUCTOR = 10.0
@@ -34,7 +38,7 @@ OMEGA = 2 * math.pi * 4e9
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 COLUMNS = ["chi", "ls", "lg", "lsh", "corner", "frequency", "s11_db", "gain_db", "nf_db"]
 NODE_COLUMNS = ["emf_re", "emf_im", "rfin_re", "rfin_im", "in_re", "in_im"]
-LEAVES = ["bacwin_inductor", "bacwin_esd", "bacwin_core", "bacwin_bias", "bacwin_follower"]
+LEAVES = ["bacwin_inductor", "bacwin_esd", "bacwin_core", "bacwin_bias", "bacwin_follower", "bacwin_decap"]
 
 
 class SweepError(Exception):
@@ -201,13 +205,28 @@ def tune(network, grid=GRID_NH):
     return round(float(best[0]), 3), round(float(best[1]), 3)
 
 
+def place(runner, ls, probes=PROBES):
+    """Lg and L_SH for one Ls. The split is exact only at the inductors of its own run, because
+    the ESD pair's pfets tie the pad to VDD, which carries the core's and the follower's RF
+    current. So the run is repeated at the placed inductors until they stop moving."""
+    lg, lsh = PROBE_NH
+    for _ in range(probes):
+        table, nodes = runner.run("tt", lg, ls, lsh, False, nodes=True)
+        network = Input(table[:, 0], nodes[:, 1:], lg, lsh)
+        # the split must give back the S11 that the run itself gave
+        if np.max(np.abs(network.s11_db(lg, lsh) - table[:, 1])) > 0.01:
+            raise SweepError(f"Ls {ls} nH: the input network does not reproduce the run's S11")
+        placed = tune(network)
+        if max(abs(placed[0] - lg), abs(placed[1] - lsh)) <= SETTLED_NH:
+            return placed, True
+        lg, lsh = placed
+    return (lg, lsh), False
+
+
 def sweep_point(runner, corners, ls, cgs):
-    table, nodes = runner.run("tt", PROBE_NH[0], ls, PROBE_NH[1], False, nodes=True)
-    network = Input(table[:, 0], nodes[:, 1:], *PROBE_NH)
-    # the split must give back the S11 that the run itself gave
-    if np.max(np.abs(network.s11_db(*PROBE_NH) - table[:, 1])) > 0.01:
-        raise SweepError(f"Ls {ls} nH: the input network does not reproduce the run's S11")
-    lg, lsh = tune(network)
+    (lg, lsh), settled = place(runner, ls)
+    if not settled:
+        print(f"chi_sweep: Ls {ls} nH: Lg and L_SH still moved after {PROBES} runs", file=sys.stderr)
     chi = chi_of(ls, cgs)
     return [(chi, ls, lg, lsh, corner, runner.run(corner, lg, ls, lsh, True)) for corner in corners]
 

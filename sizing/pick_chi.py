@@ -5,7 +5,8 @@ The sweep gives S11, gain and noise figure across the band at every corner for
 each chi, with the input network power matched at that chi. F_match is the worst
 in-band noise figure at tt. The chosen chi is the one with the least F_match. If
 that point does not hold S11 and gain at every corner, the nearest chi that does
-is taken instead, and the reason is printed.
+is taken instead, and the reason is printed. The least worst in-band noise figure
+of every corner must lie inside the swept range, or the sweep is too narrow.
 """
 import argparse
 import math
@@ -103,6 +104,16 @@ def choose(points, s11_bound=S11_BOUND_DB, gain_bound=GAIN_BOUND_DB):
     return nearest, reason
 
 
+def brackets(points):
+    """For each corner, the point with the least worst in-band noise figure, and whether it lies
+    inside the sweep rather than at either end of it."""
+    found = {}
+    for corner in sorted(points[0]["corners"]):
+        best = min(range(len(points)), key=lambda index: (points[index]["corners"][corner]["nf_max_db"], index))
+        found[corner] = (points[best], 0 < best < len(points) - 1)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("table", help="chi_points.txt from the sweep")
@@ -110,6 +121,9 @@ def main(argv=None):
     try:
         points = summarise(read_table(args.table))
         chosen, reason = choose(points)
+        if len(points) < 3:
+            raise SweepError(f"{len(points)} points of chi cannot bracket a minimum")
+        bracket = brackets(points)
     except SweepError as error:
         print(f"pick_chi: {error}", file=sys.stderr)
         return 1
@@ -121,11 +135,20 @@ def main(argv=None):
               f"{point['f_match_db']:11.2f} {point['nf_max_db']:7.2f} {point['s11_max_db']:8.2f} "
               f"{point['gain_min_db']:9.2f}{mark}")
     print("NF, S11 and gain are worst in band and over the corners; F_match is the worst in band at tt")
+    for corner, (point, inside) in bracket.items():
+        where = "inside the sweep" if inside else "at an end of the sweep"
+        print(f"least NF at {corner}: {point['corners'][corner]['nf_max_db']:.2f} dB at chi {point['chi']:.4f} "
+              f"(Ls {point['ls'] * 1e9:.3f} nH), {where}")
     print(f"reason: {reason}")
     print(f"chi = {chosen['chi']:.4f}")
     print(f"ls_nh = {chosen['ls'] * 1e9:.3f}")
     print(f"lg_nh = {chosen['lg'] * 1e9:.3f}")
     print(f"lsh_nh = {chosen['lsh'] * 1e9:.3f}")
+    open_ends = [corner for corner, (_, inside) in bracket.items() if not inside]
+    if open_ends:
+        print(f"pick_chi: the sweep does not bracket the least noise figure at {', '.join(open_ends)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -47,6 +47,15 @@ class KnownAnswers(unittest.TestCase):
             netlist.resistor("a", "b", resistance)
             np.testing.assert_allclose(noise_factor(netlist.two_port("a", "b")), 1 + resistance / 50.0, rtol=1e-6)
 
+    def test_wire_is_lossless_and_noiseless(self):
+        # 1 nH in series between two ports: |S21| from the reactance alone, and no noise
+        netlist = Netlist(FREQUENCY, 290.0)
+        netlist.wire("a", "b", 1e-9)
+        network = netlist.two_port("a", "b")
+        reactance = 2 * np.pi * FREQUENCY.f * 1e-9
+        np.testing.assert_allclose(np.abs(network.s[:, 1, 0]), 100 / np.abs(100 + 1j * reactance), rtol=1e-9)
+        np.testing.assert_allclose(db(noise_factor(network)), 0.0, atol=1e-9)
+
     def test_matched_attenuator(self):
         # 50 ohm T pad of loss L: F = L at 290 K, and 1 + (L - 1) T / 290 at another temperature
         for loss in (2.0, 4.0):

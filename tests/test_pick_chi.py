@@ -82,6 +82,37 @@ class Choice(unittest.TestCase):
             pick_chi.choose(points_of("points_ok.txt"), s11_bound=-12)
 
 
+class Bracket(unittest.TestCase):
+    def test_least_noise_figure_inside_the_sweep(self):
+        found = pick_chi.brackets(points_of("points_ok.txt"))
+        self.assertEqual(sorted(found), ["ss_hot", "tt"])
+        for corner in ("tt", "ss_hot"):
+            point, inside = found[corner]
+            self.assertAlmostEqual(point["chi"], 0.04)
+            self.assertTrue(inside)
+
+    def test_least_noise_figure_at_an_end(self):
+        # at ss_hot the worst in-band noise figure falls to 3.9 dB at the last chi
+        found = pick_chi.brackets(points_of("points_open_end.txt"))
+        self.assertAlmostEqual(found["ss_hot"][0]["chi"], 0.06)
+        self.assertFalse(found["ss_hot"][1])
+        self.assertTrue(found["tt"][1])
+
+    def test_both_orders_of_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            backward = pick_chi.summarise(pick_chi.read_table(reversed_copy("points_open_end.txt", folder)))
+        found = pick_chi.brackets(backward)
+        self.assertAlmostEqual(found["ss_hot"][0]["chi"], 0.06)
+        self.assertFalse(found["ss_hot"][1])
+
+    def test_open_end_exits_nonzero_and_names_the_corner(self):
+        error = io.StringIO()
+        with redirect_stdout(io.StringIO()), redirect_stderr(error):
+            self.assertEqual(pick_chi.main([case("points_open_end.txt")]), 1)
+        self.assertIn("ss_hot", error.getvalue())
+        self.assertNotIn("tt", error.getvalue().split("at ")[-1])
+
+
 class BadInput(unittest.TestCase):
     def test_garbled_value_fails(self):
         with self.assertRaises(pick_chi.SweepError):

@@ -78,6 +78,32 @@ class ChiSweep(unittest.TestCase):
         with self.assertRaises(plot_datasheet.DataError):
             plot_datasheet.worst_by_chi(os.path.join(CASES, "no_such.txt"), "tt")
 
+    def test_s11_bound(self):
+        # the case's worst S11 is -7.305 dB at chi 0.01501 and -8.131 dB at 0.05994
+        path = os.path.join(CASES, "chi_points.txt")
+        self.assertEqual(plot_datasheet.s11_bound(path, -7.0), 0.01501)
+        self.assertEqual(plot_datasheet.s11_bound(path, -8.0), 0.05994)
+        self.assertIsNone(plot_datasheet.s11_bound(path, -13.0))
+
+    def test_s11_bound_takes_the_worst_in_either_order(self):
+        text = "chi corner s11_db\n0.02 tt {}\n0.02 ss_hot {}\n0.04 tt -10\n"
+        for first, second in ((-6.0, -9.0), (-9.0, -6.0)):
+            with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+                handle.write(text.format(first, second))
+            try:
+                self.assertEqual(plot_datasheet.s11_bound(handle.name, -7.0), 0.04)
+            finally:
+                os.unlink(handle.name)
+
+    def test_s11_bound_garbled_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("chi corner s11_db\n0.02 tt minus\n")
+        try:
+            with self.assertRaises(plot_datasheet.DataError):
+                plot_datasheet.s11_bound(handle.name, -7.0)
+        finally:
+            os.unlink(handle.name)
+
     def test_model_table(self):
         table = plot_datasheet.read_curve(os.path.join(CASES, "model_chi.txt"))
         self.assertEqual(table["ls_nh"], [0.1, 0.4])

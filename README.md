@@ -250,14 +250,15 @@ scipy, scikit-rf (with pandas), gdstk and matplotlib come from PyPI
 scikit-rf, the layout gdstk, and the plots matplotlib. No apt package is
 needed.
 
-Set-up, from the project root:
+Set-up, from the project root of a fresh clone:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-make PYTHON=build/venv/bin/python
+make
+make test
 ```
 
-`make` builds the sequencer model, draws and extracts the layouts, writes the
+`make` first makes the project's Python environment in `build/venv` from
+`requirements.txt` when it is missing. It then builds the sequencer model, draws and extracts the layouts, writes the
 gm/ID tables, runs the chi sweep and runs every bench at tt. `make seq-flow`
 runs the sequencer through the OpenROAD flow into `build/flow`, and `make
 seq-gates` turns its netlist into the wake bench's transistor subcircuit.
