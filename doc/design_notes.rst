@@ -216,6 +216,34 @@ Extracted blocks are slow to simulate
     ESD count, but 4 um fingers raised the pad to 1.026 V above VDD at
     ss_cold, because the forward current comes from the strip ends.
 
+Damping resistors of the shortest drawable length
+    Magic reads a res_high_po body 0.16 um shorter than drawn and asks 0.35 um
+    of it, so the kit's least length of 0.5 um fails its rules. The strips of
+    the decoupling are 0.51 um long, which costs 0.6 ohm a strip.
+
+Implant gaps and contacts at strip ends
+    The decoupling's resistor implant sat 0.275 um from the tap implant where
+    0.38 um is needed, and the end contacts of the outer tap strips had less
+    than 0.12 um of tap beyond them. The implant now runs across the gap and
+    the contacts stop 0.15 um from the ends. The bias block met the same
+    contact rule (a p-tap must overlap its contact by 0.12 um along the strip),
+    and the core's ring now grows in whole contact pitches.
+
+The mirror reference in a short diffusion read 15% high
+    The kit's BSIM4 carries the stress of the length of diffusion. With M_REF
+    in a diffusion of two fingers and one dummy on each side, and M1's fingers
+    given the sa and sb of their rows, the core current came to 6.31 mA at tt
+    against 5.48 mA with M_REF in a diffusion as long as 16 dummy fingers on
+    each side. Magic's extraction gives no sa or sb, so only the drawing can
+    hold this, and M_REF and its cascode replica sit in rows of 16 dummies on
+    each side.
+
+Uneven coupling round the fast-charge switch
+    The first routing of the bias block gave FAST_B 0.68 fF to VBIAS against
+    0.38 fF to VGATE, from a VBIAS riser that crossed both control tracks. The
+    switch row is now mirrored about XF2 with the VBIAS route taken round the
+    top of the cell, which leaves 0.39 and 0.39 fF.
+
 Benches and tools
 -----------------
 
@@ -272,6 +300,71 @@ One merged M1 gave 3% more drain noise than its fingers
     The ``noise`` command makes its own plot current, so operating-point
     values read after it came from the wrong plot. They are read before it, and
     the input source carries an AC value.
+
+Supply and ground
+-----------------
+
+The macro oscillated on a bond wire
+    With VDD fed through 1 nH and 0.1 ohm and no decoupling, K fell to -0.52
+    at ff_cold, -0.12 at ss_hot and below zero at every corner, and S11
+    reached -0.11 dB in band at ff_cold. The core's and the follower's RF
+    current flows through VDD, and the ESD pfets' junctions carry the VDD
+    ripple back to RFIN. bacwin_decap now holds VDD down at RF (45 pF behind
+    3.2 ohm), which brings K back above 3 with an ideal ground.
+
+Damping traded the ideal ground against the ground case
+    With an ideal capacitor of 50 pF, 2 ohm in series gave K of 4.45 at ff_cold
+    with an ideal ground but 1.31 with 0.1 nH in VSS, and 5 ohm gave 2.06 and
+    1.31, with ss_hot going the other way (8.15 and 1.18 against 3.77 and
+    1.43). 10 pF was too small at any resistance (K 1.11 at ff_cold with 2 ohm).
+    3.2 ohm in front of about 45 pF is the middle of that range, and it is
+    what 32 of the shortest res_high_po strips of 5.73 um give in parallel.
+
+0.1 nH in VSS leaves K near 1.3 at 20 GHz
+    The least K of the ground case sits at the top of the range, where S12 and
+    S21 are both about -10 dB. The shared ground inductance (12.6 ohm at
+    20 GHz) with the ESD junctions on one side and the mixer load's 100 fF on
+    the other makes an almost lossless path between the ports, so K tends to
+    one from above. The decoupling's resistance adds loss to that path, which
+    is why K with 0.1 nH rose with the damping in the sweep above.
+
+IBIAS sat 0.38 V under VDD at ss_cold
+    Once the reference's rail followed VDD (1.71 V), the input switch of
+    16 um dropped 0.41 V at 100 uA over VBIAS at 0.91 V. Widening the pfet to
+    64 um helped less than expected (0.48 V) because its body sat at VDD, a
+    back bias of 0.5 V. In its own n-well on IBIAS it leaves 0.57 V.
+
+The fixture's reference lost current with 0.5 V of headroom
+    The plain pfet mirror of the first fixture gave 97.6 uA with 0.71 V across
+    it at ss_cold and 95.7 uA with 0.51 V. The fixture now has a cascoded
+    mirror of 40 um devices, which gives 99.4 uA with 0.51 V, so that the
+    headroom row describes a source an integrator can build.
+
+The chi sweep's tuner lost the match with VDD on a bond wire
+    The sweep splits the input into the pad side and the core side from one
+    run and places Lg and Lsh by calculation. With VDD no longer an AC ground,
+    the pad's current through the ESD pfets depends on the core's current, so
+    the split held only at the run's own inductors. The worst in-band noise
+    figure then fell all the way to Ls 0.025 nH (2.64 dB at tt, S11 -5.1 dB),
+    because the placed network was no match at all. The run is now repeated
+    at the placed inductors, at most four times, until they move by 5 pH or
+    less. The least F_match lies inside the sweep at every corner again.
+
+The least-count search read no count at ss_cold
+    With the bond wire and the decoupling in the supply, the sequencer's edge
+    current reaches the ideal source late and spread out, so the difference of
+    the two currents swings by about 2% at each clock edge after READY while
+    the bias itself is settled to 0.5%. The search now averages the supply
+    current over one clock period, which keeps the sequencer's charge per
+    period and drops its timing.
+
+The ESD fault changed only the schematic
+    The rows simulate the pair from its layout, so a slip in the schematic
+    alone did not reach them. The planted slip is now made in the schematic
+    and the layout script together, with the gate bar of one pfet taken to
+    its own contact and joined to the nfets' ring in met2. The pair still
+    passes LVS against the slipped schematic and fails it against the
+    correct one.
 
 Sequencer flow
 --------------

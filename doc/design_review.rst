@@ -520,6 +520,156 @@ before it.
        spare.
      - wake row at every corner
 
+Review of the built macro
+-------------------------
+
+The macro as built was reviewed with every binding row met on an ideal supply.
+Its findings D1 to D5 and the changes that answer them are below. Figures are
+from ``signoff sim`` runs on the extracted ESD pair, core and follower, unless
+a row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - VDD through 1 nH and 0.1 ohm, as a bond wire feeds it, with no
+       capacitor from VDD to VSS. K fell below zero at every corner (-0.52
+       at ff_cold, -0.12 at ss_hot) and S11 reached -0.11 dB in band at
+       ff_cold. The ESD pfets' junctions carry the VDD ripple of the core's
+       and the follower's RF current back to RFIN.
+     - Every bench takes VDD through 1 nH and 0.1 ohm (the fixture, the
+       blocks' own benches, the sizing decks and the model bench). A drawn
+       block of damped decoupling, bacwin_decap (about 45 pF behind 3.2 ohm,
+       MOS capacitors with MIMs above them), holds VDD down at RF and damps
+       the bond wire's resonance near 0.78 GHz. A ground case with 0.1 nH in
+       the macro's VSS return has rows of its own.
+     - stability, stability_k_ground and stability_delta_ground rows at
+       every corner; every locked row rerun with the supply network;
+       supply_peak and damping rows of signoff/bacwin_decap.toml
+   * - D2
+     - moderate
+     - The bench's reference rail was 1.8 V at every corner. With it at VDD,
+       IBIAS sat 0.38 V under VDD at ss_cold, too little for a cascoded
+       source.
+     - The reference's rail follows VDD, and the fixture's reference is a
+       cascoded pfet mirror. The input switch is 64 um in an n-well of its
+       own on IBIAS (0.57 V of headroom at ss_cold on the schematic; 0.48 V
+       with its well on VDD).
+     - ibias_headroom row at every corner; headroom row of
+       signoff/bacwin_bias.toml; IBIAS pin voltage by corner in the datasheet
+   * - D3
+     - moderate
+     - The least worst in-band F_match lay at an end of the swept Ls at the
+       slow corners, and the chi curve was shown at tt only.
+     - Ls is swept from 0.025 to 0.7 nH. With the supply network the
+       transistor sweep's placement of Lg and Lsh is repeated at the placed
+       inductors until they settle (design notes). sizing/pick_chi.py fails
+       when the least noise figure of any corner lies at an end, and the model
+       prints whether its least F_match lies inside the sweep. The datasheet
+       shows F_match against chi at every corner, from the model and from the
+       transistors, and where S11 bounds the choice.
+     - ``make chi`` (fails on an open end); model_chi_bracketed row at every
+       corner; datasheet chi figure
+   * - D4
+     - moderate
+     - The planted ESD fault patched the pair's schematic while the rows
+       simulated its layout, so it was not caught, and the bias block's fault
+       would have gone the same way once drawn.
+     - Both slips are made in the schematic and the layout script together,
+       and each fault's build redraws its block. The slipped layouts pass LVS
+       against the slipped schematics.
+     - esd_pfet_gate_on caught by idd_off; bias_switch_gate_inverted caught by
+       model_nf, both in the CI run
+   * - D5
+     - minor
+     - The set-up took three commands.
+     - ``make`` makes ``build/venv`` from requirements.txt when it is
+       missing, so a fresh clone needs ``make`` and ``make test``.
+     - the two commands run on a fresh clone with an empty HOME, timed in
+       the closing record of the change
+
+Moving the mirror reference into the core
+-----------------------------------------
+
+To match M_REF to M1, the reference device and its cascode replica moved
+from bacwin_bias into bacwin_core (A15), where they are drawn beside M1 and M2
+with the same 2.5 um fingers, length and orientation. The core gains no port
+(VBIAS, VCAS and VSS were ports already), and the replica became two fingers
+of 2.5 um (20 uA/um against M2's 27 uA/um). Before the circuit was changed,
+the change was hunted on a copy with the reference moved by hand and a stand-in
+decoupling of 40 pF with 3 ohm, before and after, at the five corners: the ac,
+noise and stability benches, the wake at tt, ss_cold and ff_hot, the least
+count at ss_cold, the function at ss_hot, the compression at tt, the model at
+every corner, 30 and 100 mismatch samples of the mirror at tt, the planted bias fault
+at every corner, and a core netlist with sa and sb written in by hand. The hunt
+ended before it wrote its own summary, and these rows are read from its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A15
+     - change
+     - M_REF in the bias block, away from M1, matches it only as well as the
+       floorplan lets two cells match.
+     - M_REF and XMRC in the core, in rows beside M1's and M2's.
+     - LVS of signoff/bacwin_core.toml; core_current row
+   * - B1
+     - moderate
+     - The kit's BSIM4 carries the stress of the length of diffusion. With
+       M_REF in a diffusion of one dummy on each side (sa and sb of 0.81 and
+       1.29 um) against M1's long rows, the core current came to 6.31 mA at
+       tt, 15% above the 5.48 mA with 16 dummy fingers on each side (sa and
+       sb of 8.01 and 8.49 um).
+     - M_REF and XMRC sit in rows of 16 dummy fingers on each side.
+     - the hunt's run with sa and sb written in; Magic's extraction gives no
+       sa or sb, so no row of the project sees this effect
+   * - B2
+     - minor
+     - With the replica at 20 uA/um, REF_LOW sits 13 mV above D1 at tt where
+       it sat 13 mV below, and the supply current falls by
+       0.43 mA at ff_cold and 0.36 mA at ff_hot. The least gain falls by
+       0.09 and 0.12 dB there.
+     - None. The gain keeps more than 5 dB of margin.
+     - gain and gain_mismatch rows
+   * - B3
+     - minor
+     - The spread of the core current in 30 mismatch samples at tt grew from
+       0.28 to 0.37 mA (sigma), the mirror ratio's from 2.8 to 3.8.
+     - None. The spread of the gain stays far inside its margin.
+     - gain_mismatch row at every corner
+   * - B4
+     - moderate
+     - With the supply network (before the move), the least-count search
+       found no count that settles at ss_cold, because the sequencer's edge
+       currents reach the ideal source spread out by the bond wire and the
+       decoupling.
+     - The search averages the supply current over one clock period
+       (design notes).
+     - wake_count bench; least count in the datasheet
+
+Checked and found sound in the same runs: the least gain (within 0.12 dB at
+every corner), the noise figure (within 0.04 dB), K and delta (within 0.1 and
+0.003), the wake (190.1 to 190.2 ns, READY at 9 edges), the power-down current
+(unchanged), the function at ss_hot (16.42 dB before and after), the input
+compression point at tt (-18.33 and -18.41 dBm), the model against .noise
+(-0.13 dB at tt before and after), and the planted bias fault, still caught by
+the model row (-1.05 dB at tt and -2.43 dB at ff_hot, -0.13 dB at ss_cold). With
+10 fF of assumed coupling from each new route to the RF nets the least gain
+fell by 0.18 dB at ss_hot and the noise figure rose by 0.09 dB.
+
 Limits of the project's own checks
 ----------------------------------
 
