@@ -9,13 +9,25 @@ X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
 
 .control
 save v(rfout) v(emf)
-let p_dbm = vector(16)*2 - 40
-let gain_db = p_dbm*0
 let w = 2*3.14159265*4e9
-let k = 0
-while k < length(p_dbm)
+
+* The small-signal gain comes from -40 dBm. Steps of 4 dB from -30 dBm find
+* the first power that compresses by more than 1 dB, and halving that bracket
+* three times leaves 0.5 dB between the two points that are interpolated.
+let p_run = vector(16)*0
+let gain_run = vector(16)*0
+let runs = 0
+let p_dbm = -40
+let stage = 0
+let found = 0
+let target = 0
+let p_low = -40
+let gain_low = 0
+let p_high = 0
+let gain_high = 0
+while runs < 16
   * EMF peak for the available power P from 50 ohm: sqrt(8*50*P)
-  let amp = sqrt(8*50*1e-3*10^(p_dbm[k]/10))
+  let amp = sqrt(8*50*1e-3*10^(p_dbm/10))
   alterparam emf_amp = $&amp
   reset
   tran 5p 15n 0 10p
@@ -27,27 +39,56 @@ while k < length(p_dbm)
   set gain_str = $&gain_tmp
   destroy $curplot
   setplot const
-  let gain_db[k] = $gain_str
-  let k = k + 1
+  let gain = $gain_str
+  let p_run[runs] = p_dbm
+  let gain_run[runs] = gain
+  let runs = runs + 1
+
+  if stage = 0
+    let target = gain - 1
+    let gain_low = gain
+    let stage = 1
+    let p_dbm = -30
+  else
+    if stage = 1
+      if gain < target
+        let p_high = p_dbm
+        let gain_high = gain
+        let found = 1
+        let stage = 2
+        let p_dbm = (p_low + p_high)/2
+      else
+        let p_low = p_dbm
+        let gain_low = gain
+        if p_dbm >= -10
+          break
+        end
+        let p_dbm = p_dbm + 4
+      end
+    else
+      if gain < target
+        let p_high = p_dbm
+        let gain_high = gain
+      else
+        let p_low = p_dbm
+        let gain_low = gain
+      end
+      if p_high - p_low < 0.6
+        break
+      end
+      let p_dbm = (p_low + p_high)/2
+    end
+  end
 end
+let p_dbm = p_run[0,runs-1]
+let gain_db = gain_run[0,runs-1]
 print p_dbm gain_db
 
-* first power at which the gain is 1 dB under its small-signal value
-let target = gain_db[0] - 1
-let k = 1
-let found = 0
-while k < length(p_dbm)
-  if gain_db[k] < target
-    let frac = (gain_db[k-1] - target)/(gain_db[k-1] - gain_db[k])
-    let ip1db = p_dbm[k-1] + frac*(p_dbm[k] - p_dbm[k-1])
-    let found = 1
-    break
-  end
-  let k = k + 1
-end
-let gain_ss = gain_db[0]
+let gain_ss = gain_run[0]
 echo "gain_small_signal_db = $&gain_ss"
+echo "compression_runs = $&runs"
 if found > 0
+  let ip1db = p_low + (gain_low - target)/(gain_low - gain_high)*(p_high - p_low)
   echo "ip1db_dbm = $&ip1db"
 else
   echo "no 1 dB compression below -10 dBm"

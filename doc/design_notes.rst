@@ -450,3 +450,15 @@ CI ran 30 minutes
     run 1819 s. The count-5 run and the least-count search moved to their own
     bench, wake_count, which halves the wake bench (151 s at tt) that the
     fault reruns.
+
+CI ran 33 minutes after the supply work
+    The function bench took its whole run, wake included, at a 10 ps step,
+    460 to 620 s a corner, and the compression bench ran 16 powers at 2 dB
+    spacing (348 s). The function bench now runs at the wake bench's 0.5 ns
+    largest step, and the 4 GHz tone's own truncation error sets the step in
+    the tone window: 80 s a corner, with the gain 0.010 dB lower at tt (17.380
+    against 17.390 dB) and 0.021 dB lower at ss_hot (16.357 against 16.378 dB).
+    The compression bench steps by 4 dB to the first power past 1 dB of
+    compression and halves that bracket down to 0.5 dB, eight runs at tt
+    (168 s), and gives -18.11 dBm against -18.14 dBm from the 16 powers. Both
+    pairs are ``signoff sim`` runs at one corner on the extracted blocks.
