@@ -13,6 +13,9 @@ X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
 
 .control
 save v(rfout) v(emf) v(ready)
+
+* The wake runs at the wake bench's largest step of 0.5 ns. In the tone window
+* the tone's own truncation error sets the step, so no smaller limit is given.
 tran 5p 332.5n 0 0.5n
 meas tran t_ready when v(ready)=0.9 rise=1
 let tone_lag = 1e9*abs(tone_at - t_ready)
