@@ -40,13 +40,12 @@ the locked corner ss_cold.
 Results
 -------
 
-From ``make crossings`` (``signoff run crossings/bacwin_crossings.toml``), with
-the ESD pair, the core and the follower simulated from their extracted layouts
-and the bias block from its schematic, the input network chosen by the chi
-sweep (Ls 0.400 nH, Lg 2.856 nH, Lsh 2.331 nH) and CHARGE_CYCLES = 7. The run
-took 3 minutes and ended SIGNOFF PASS, so no row misses at a crossing. The
-least count that settles was printed by the wake bench
-(``least_charge_cycles``), which now leaves it to the wake_count bench.
+From ``make crossings`` (``signoff run crossings/bacwin_crossings.toml``) at
+commit 79fd736, with all five analog blocks simulated from their extracted
+layouts, VDD through 1 nH and 0.1 ohm, the input network chosen by the chi
+sweep (Ls 0.425 nH, Lg 2.857 nH, Lsh 2.441 nH) and CHARGE_CYCLES = 7. The run
+took 5 minutes on 8 cores and ended SIGNOFF PASS, so no row misses at a
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -58,52 +57,75 @@ least count that settles was printed by the wake bench
      - ff_cold_high_rc
    * - Least gain in band
      - at least 10 dB
-     - 15.65 dB
-     - 15.60 dB
-     - 16.60 dB
+     - 15.38 dB
+     - 15.45 dB
+     - 17.37 dB
    * - Greatest S11 in band
      - at most -7 dB
-     - -12.23 dB
-     - -11.12 dB
-     - -12.29 dB
+     - -13.49 dB
+     - -13.05 dB
+     - -12.65 dB
    * - Greatest noise figure in band
      - at most 5.5 dB
-     - 3.47 dB
-     - 3.74 dB
-     - 2.08 dB
+     - 3.50 dB
+     - 3.73 dB
+     - 2.09 dB
    * - Least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 24.9
-     - 32.7
-     - 23.8
+     - 5.57
+     - 6.09
+     - 3.11
    * - Greatest Rollett delta
      - at most 1
-     - 0.750
-     - 0.790
-     - 0.684
+     - 0.710
+     - 0.745
+     - 0.639
+   * - Least K, 0.1 nH in the VSS return
+     - at least 1
+     - 1.30
+     - 1.23
+     - 1.49
+   * - Greatest delta, 0.1 nH in the VSS return
+     - at most 1
+     - 0.675
+     - 0.717
+     - 0.601
    * - Supply current in power-down
      - at most 2 uA
-     - 0.0041 uA
-     - 0.0023 uA
-     - 0.0024 uA
+     - 0.0147 uA
+     - 0.0050 uA
+     - 0.0025 uA
    * - Enable to READY, current settled
      - at most 200 ns
-     - 180.39 ns
-     - 180.43 ns
-     - 180.38 ns
-   * - Least CHARGE_CYCLES that settles
-     -
-     - 3
-     - 4
-     - 4
+     - 190.17 ns
+     - 190.27 ns
+     - 190.10 ns
+   * - VDD less IBIAS, bias block alone
+     - at least 0.5 V
+     - 0.841 V
+     - 0.770 V
+     - 0.910 V
+   * - VDD pin impedance peak, decoupling alone
+     - at most 10 ohm
+     - 9.22 ohm
+     - 9.26 ohm
+     - 7.48 ohm
+   * - Series resistance of the decoupling at 1 GHz
+     - at most 4.2 ohm
+     - 2.80 ohm
+     - 2.79 ohm
+     - 3.56 ohm
    * - Supply current on
      -
-     - 9.13 mA
-     - 9.11 mA
-     - 9.46 mA
+     - 8.92 mA
+     - 9.38 mA
+     - 9.16 mA
 
-The mismatch samples and the ESD bench were not run at the crossings. The
-ESD bench is a DC run on the pair alone, whose worst corners are the locked
-cold ones. Before the blocks were drawn the same run on the schematic, with
-estimated wire loads and the first chi (Ls 0.25 nH), also passed, with a least
-gain of 15.49 dB and a worst S11 of -8.96 dB, both at ss_hot_low_rc.
+The mismatch samples, the least-count search and the ESD bench were not run at
+the crossings. The ESD bench is a DC run on the pair alone, whose worst corners
+are the locked cold ones. Before the supply network, with the bias block from
+its schematic and the earlier chi (Ls 0.400 nH), the same run also passed, with
+a least gain of 15.60 dB and a worst S11 of -11.12 dB at ss_hot_low_rc. Before
+the blocks were drawn the run on the schematic, with estimated wire loads and
+the first chi (Ls 0.25 nH), passed with a least gain of 15.49 dB and a worst
+S11 of -8.96 dB, both at ss_hot_low_rc.

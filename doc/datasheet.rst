@@ -17,18 +17,20 @@ minimum of the worst in-band F_match (Lerdworatawee and Namgoong, "Wideband
 CMOS Low Noise Amplifier Design Based On Source Degeneration Topology",
 Sections II.C and III). A current mirror sets the core current from a 100 uA
 reference, and a small sequencer fast-charges the bias after ENABLE and then
-raises READY.
+raises READY. A block of damped decoupling holds VDD down at RF, so that the
+macro stays stable when VDD comes in through a bond wire.
 
 ::
 
             Lg 2.86 nH            bacwin_core                    bacwin_follower
  RFIN --+--+--(L)---------- IN -||-+- M1/M2 -- OUT ----------------||-+- MF --- RFOUT -> mixer
         |  |                   Cdc |  cascode  R_L + Lpk to VDD    Cc  |  MS     100 fF || 2 kohm
-        | (L) Lsh 2.33 nH    R_ISO  SRC--(L) Ls 0.40 nH -- VSS      R_B from VFG
-        |  VSS                 |
+        | (L) Lsh 2.44 nH    R_ISO  SRC--(L) Ls 0.425 nH -- VSS     R_B from VFG
+        |  VSS                 |   M_REF beside M1
    bacwin_esd (pad junctions)
  IBIAS ------ bacwin_bias -- VBIAS, VGATE, VCAS, VFG <-- BIAS_ON, FAST_CHARGE, CLAMP_N <-- bacwin_seq
                                                                  CLK, RST_N, ENABLE, CHARGE_CYCLES -> READY
+ VDD --(bond wire, outside)-- VDD pin -- bacwin_decap (45 pF behind 3.2 ohm) -- VSS
 
 Pins
 ----
@@ -38,7 +40,7 @@ Pin                Direction Function
 ================== ========= =================================================================
 RFIN               in        RF input at the pad, 50 ohm source, 0 V DC (Lsh ties it to VSS)
 RFOUT              out       To the mixer, 100 fF parallel 2 kohm, about 0.83 V DC at tt
-IBIAS              in        100 uA reference into the pin, opened in power-down
+IBIAS              in        100 uA reference into the pin, opened in power-down, 0.57 V or more under VDD
 CLK                in        50 MHz clock, may run through power-down
 RST_N              in        Reset, active low, asynchronous, pulses of at least 1 ns
 ENABLE             in        Burst enable, asynchronous to CLK, pulses of at least 1 ns
@@ -62,11 +64,12 @@ Operating conditions
 ====================== ==========================================================
 Condition              Range
 ====================== ==========================================================
-Supply                 1.71 to 1.89 V
+Supply                 1.71 to 1.89 V at the source, through 1 nH and 0.1 ohm to VDD
+Ground                 common; 0.1 nH in the VSS return in the ground case of K
 Temperature            -40 to 85 C
 Source                 50 ohm, with an 80 fF bond pad at RFIN
 Load                   100 fF parallel 2 kohm at RFOUT
-Reference              100 uA into IBIAS from a current source on its own rail
+Reference              100 uA into IBIAS, cascoded source, rail at VDD, 0.5 V of room
 Clock                  50 MHz, 0.2 ns edges
 ====================== ==========================================================
 
@@ -87,17 +90,18 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of ``signoff run
-signoff/bacwin.toml``, the CI run (``.ci/run``) on a clean clone of commit
-728fb1a, unless it says otherwise. In that run the ESD pair, the core
-and the follower are simulated from their extracted layouts (capacitance only),
-the bias block from its schematic, the inductors as lumped models, and the
-sequencer as its routed gate-level netlist on the kit's sky130_fd_sc_hd
-transistor netlists in the wake bench and as a Verilator model in the
-function bench. "extracted" in the tables means this mix. "model" marks the
+signoff/bacwin.toml``, in ``make test`` on a fresh clone of commit 79fd736 with
+an empty HOME, unless it says otherwise. In that run all five analog blocks
+(ESD pair, core, bias, follower and decoupling) are simulated from their
+extracted layouts (capacitance only), the inductors as lumped models, VDD
+through 1 nH and 0.1 ohm, and the sequencer as its routed gate-level netlist on
+the kit's sky130_fd_sc_hd transistor netlists in the wake benches and as a
+Verilator model in the function bench. "extracted" in the tables means this
+mix. "model" marks the
 Python noise model, "RTL" the sequencer's logic benches and "routed" the
 sequencer after the stock OpenROAD flow. The tables and the curves are written
-by ``make datasheet`` (``doc/plot_datasheet.py``) from that run's
-``spec/values.csv`` and run folders, and are not edited by hand.
+by ``doc/plot_datasheet.py`` (``make datasheet``) from that run's
+``spec/values.csv``, run folders and chi sweep, and are not edited by hand.
 
 Specification figures
 ---------------------
@@ -115,9 +119,13 @@ current at most 16 mA on (tt) and 2 uA in power-down, wake at most 200 ns,
 4 GHz gain of the whole circuit at least 10 dB, and the model within 0.5 dB of
 .noise at 4 GHz. The stretch rows, a noise figure of at most 4.0 dB and an
 input 1 dB compression point of at least -20 dBm, both at tt, are printed and
-gate nothing. The project's own rows hold the ESD pair alone to 1.0 V at 10 mA,
-READY to 9 and 7 edges at CHARGE_CYCLES 7 and 5, the stability port's DC shift
-to 1 mV and VBIAS before ENABLE to 10 mV.
+gate nothing. The project's own rows hold K above 1 and delta below 1 with
+0.1 nH in the VSS return, IBIAS at least 0.5 V under VDD, the model's least
+F_match inside the swept chi, the ESD pair alone to 1.0 V at 10 mA, READY to 9
+and 7 edges at CHARGE_CYCLES 7 and 5, the stability port's DC shift to 1 mV and
+VBIAS before ENABLE to 10 mV. The power-down current leaves out the gate
+leakage of the decoupling's MOS capacitors, because the kit's models have gate
+tunnelling off.
 
 Other figures by corner
 -----------------------
@@ -126,9 +134,50 @@ Other figures by corner
 
 The least CHARGE_CYCLES is the least count at which the supply current of the
 macro stays within 2% of its final value from READY on. The default tie-off of
-7 leaves at least one cycle to spare at every corner. The sequencer's share of
+7 leaves at least two cycles to spare at every corner. The IBIAS pin voltage is
+the ac bench's operating point with the macro on. The sequencer's share of
 the power-down current is its supply current in the wake bench with ENABLE low
 and the 50 MHz clock running. The noise model's figures are described below.
+
+Supply, ground and decoupling
+-----------------------------
+
+Every figure is taken with VDD fed from the ideal source through 1 nH and
+0.1 ohm, as a bond wire would feed it. Without decoupling the macro oscillated
+on that wire: the ESD pfets' junctions carry the ripple that the core's and the
+follower's RF current make on VDD back to RFIN. ``bacwin_decap`` holds VDD down
+with about 45 pF behind 3.2 ohm. Its capacitance is 31 pF of nfet gate in
+inversion (five rows of 22 fingers, 9 um by 4 um) with 12 pF of MIM plates in
+the same footprint above it, because MOS capacitance gives about four times the
+capacitance of MIM per area and the MIMs above it cost nothing. The 3.2 ohm,
+32 res_high_po strips in parallel, damps the resonance of the bond wire with
+the decoupling near 0.78 GHz, where sqrt(L/C) is 4.7 ohm. The kit's MOS models
+have gate tunnelling off, so ngspice shows no gate leakage in these capacitors,
+and every power-down current in this datasheet leaves it out.
+
+The decoupling's own configuration (``signoff/bacwin_decap.toml``) judges the
+block alone on its extracted layout:
+
+==================================================  ========  ========  ========  ========
+Figure, extracted decoupling with the bond wire     tt        ss_hot    ff_cold   Limit
+==================================================  ========  ========  ========  ========
+Greatest impedance at the VDD pin, 0.1 to 10 GHz    8.23 ohm  7.44 ohm  9.32 ohm  10 ohm
+Series resistance of the block at 1 GHz             3.18 ohm  3.64 ohm  2.73 ohm  4.2 ohm
+==================================================  ========  ========  ========  ========
+
+The stability rows use 50 ohm ports at RFIN and at RFOUT (through a DC block),
+both on the bench ground, with the mixer load on RFOUT. The ground case adds
+0.1 nH in the macro's common VSS return, with the mixer load and the
+decoupling on the macro's VSS and the source, the pad and both ports on the
+bench ground; K is then at least 1.30 (ss_hot). The ground inductance adds to
+Ls in the input loop and is shared with the output current, which returns to
+the board-referenced port 2 through it, so K falls as it grows. The figures
+here hold up to 0.1 nH of ground bond.
+
+The IBIAS pin sits 0.57 V under VDD at ss_cold and more at the other corners
+(the table by corner above), which leaves room for a cascoded reference source.
+The input switch of the bias block is a 64 um pfet in an n-well of its own on
+IBIAS, so that it has no body effect.
 
 Curves
 ------
@@ -143,18 +192,24 @@ clock edge) and falling at 700 ns:
 
 .. image:: datasheet_wake.png
 
-F_match against chi from the noise model at tt, with the worst in-band noise
-figure of the transistor sweep (``make chi``, in the same CI run) at each of
-its points:
+F_match against chi at every corner, from the noise model (left) and from the
+transistor sweep (``make chi``, in the same ``make test``, right):
 
 .. image:: datasheet_chi.png
 
-The model places Lg and Lsh with its own input impedance at each chi, and the
-sweep with the transistors' impedance, so the two curves do not describe the
-same input network (at Ls 0.400 nH the model places Lg at 3.07 nH and Lsh at
-2.42 nH, against 2.856 and 2.331 nH). They differ by 0.07 to 0.10 dB from chi
-0.030 to 0.064 and by more at the ends of the range. Both are flat within
-about 0.05 dB from chi 0.04 to 0.064.
+The model places Lg and Lsh with its own input impedance at each chi and
+corner, and the transistor sweep places them once at tt and runs every corner
+with them, so the two sides do not describe the same input network. The
+transistor sweep chose chi 0.0637 (Ls 0.425 nH), the least worst in-band
+F_match at tt, and the least noise figure of every corner lies inside its
+range (ss_hot at 0.045, ss_cold at 0.056, ff_cold and ff_hot at 0.075). The
+model's least F_match lies at chi 0.0600 at tt, 0.075 at ff_cold and 0.073 at
+ff_hot, and at the low end at ss_hot (0.015) and ss_cold (0.0078), where its
+curves are within 0.15 dB of their value at the chosen chi. S11 bounds the
+choice at low chi: the transistor sweep's worst S11 over the corners rises
+above -8 dB, the sweep's own bound, below chi 0.015 and above the
+specification's -7 dB at 0.0037 (grey band). Towards high chi the gain falls,
+to 13.3 dB at 0.105.
 
 Noise model
 -----------
@@ -164,14 +219,12 @@ scikit-rf from operating points and single-device .noise runs that its bench
 makes at each corner. M1, M2 and the follower's devices carry their BSIM4
 conductances, capacitance matrices and channel noise. The input network (the
 80 fF pad, the ESD pair, Lsh, Lg and Ls with Q = 10), the DC block, R_ISO, R_L
-with Lpk, the extracted wiring and the mixer load are included as built. The
-kit's devices show no induced gate noise, so the model takes the small gate
-noise that M1's own .noise gives, and the bias block's devices are left out.
-Its noise parameters of the amplifier behind Lg follow Section II of the paper
-above (Fmin, Rn and Yopt), and its F_match follows Section II.C. At each chi
-the model places Lg and Lsh for match with its own input impedance, and the
-chi at the least worst in-band F_match is printed beside the chosen chi of the
-transistor sweep, 0.0599 (Ls 0.400 nH).
+with Lpk, the extracted wiring, the mixer load and the supply network with the
+decoupling are included as built. The kit's devices show no induced gate
+noise, so the model takes the small gate noise that M1's own .noise gives, and
+the bias block's devices are left out. Its noise parameters of the amplifier
+behind Lg follow Section II of the paper above (Fmin, Rn and Yopt), and its
+F_match follows Section II.C.
 
 Input network and ESD
 ---------------------
@@ -182,9 +235,9 @@ in series with 2*pi*4 GHz*L/10, which is Q = 10 at 4 GHz.
 ========= ======== =============== ==================================
 Inductor  Value    Series R (Q 10) Place
 ========= ======== =============== ==================================
-Lg        2.856 nH 7.18 ohm        RFIN to the core's DC block
-Lsh       2.331 nH 5.86 ohm        RFIN to VSS, the shunt arm
-Ls        0.400 nH 1.01 ohm        M1's source to VSS
+Lg        2.857 nH 7.18 ohm        RFIN to the core's DC block
+Lsh       2.441 nH 6.13 ohm        RFIN to VSS, the shunt arm
+Ls        0.425 nH 1.07 ohm        M1's source to VSS
 Lpk       5.5 nH   13.82 ohm       VDD to R_L, shunt peaking
 ========= ======== =============== ==================================
 
@@ -192,9 +245,9 @@ Lsh is a DC path from the pad to VSS, so it carries most of an ESD discharge
 into RFIN, and the inductor that the integrator places must be rated for it.
 ``make esd-event`` discharges 100 pF charged to 2 kV through 1.5 kohm and
 7.5 uH into RFIN of the unpowered schematic at tt, with VDD tied to VSS for
-the chip's supply clamp. Of the 1.22 A peak, Lsh carries 0.63 A for the
-negative pulse and 0.32 A for the positive one, and the pair's drain diodes
-take the rest. Lg carries at most 5 mA. The pad reaches +1.90 V and -3.67 V.
+the chip's supply clamp. Of the 1.22 A peak, Lsh carries 0.61 A for the
+negative pulse and 0.31 A for the positive one, and the pair's drain diodes
+take the rest. Lg carries at most 5 mA. The pad reaches +1.91 V and -3.75 V.
 The kit's models have no breakdown, so these figures only divide the current.
 The ESD rows drive the pair alone, with Lsh removed, so that the pair is
 judged on its own.
@@ -206,42 +259,40 @@ Area
 Block            Size          Area       Note
 ================ ============= ========== ==============================
 bacwin_esd       72 x 34 um    2474 um2   drawn, gdstk
-bacwin_core      67 x 53 um    3531 um2   drawn, gdstk
+bacwin_core      85 x 53 um    4477 um2   drawn, gdstk, with M_REF
+bacwin_bias      23 x 23 um    528 um2    drawn, gdstk
 bacwin_follower  84 x 32 um    2672 um2   drawn, gdstk
+bacwin_decap     105 x 65 um   6857 um2   drawn, gdstk
 bacwin_seq       50 x 50 um    2500 um2   stock OpenROAD flow, sky130_fd_sc_hd
-bacwin_bias                              schematic only, not drawn
 ================ ============= ========== ==============================
 
+The blocks take 19508 um2 together, before the top-level wiring between them.
 The sequencer's die area, cell count, slack and power are in the flow table
 above. Its power comes from OpenSTA's power analysis on the routed netlist
 with the clock at 50 MHz. The ngspice figure of its power-down current, on
-transistors, is in the table by corner. The layout of the three drawn blocks:
+transistors, is in the table by corner. The layout of the five drawn blocks:
 
 .. image:: layout.png
 
 Open items
 ----------
 
-Every row of the specification is met at every corner. Both stretch rows, a
-noise figure of at most 4.0 dB at tt (2.91 dB) and an input 1 dB compression
-point of at least -20 dBm at tt (-17.98 dBm), are met, and they gate nothing.
-``signoff/pending``, which CI prints, holds one item:
+Every row of the specification and every own row is met at every corner, and
+every planted fault is caught: Ls taking Lg's value in the top level (S11),
+the inverted gate of the fast-charge switch across R_ISO, made in the bias
+block's schematic and layout together (the model row), one ESD pfet's gate
+tied to VSS in the pair's schematic and layout together (idd_off), a missing
+via3 on the DC block's top plate (LVS of the core), and an off-by-one in the
+sequencer's count (its testbench). Both stretch rows, a noise figure of at
+most 4.0 dB at tt (2.90 dB) and an input 1 dB compression point of at least
+-20 dBm at tt (-18.11 dBm), are met, and they gate nothing.
+``signoff/pending``, which CI prints, holds no item.
 
-``bacwin:faults:esd_pfet_gate_on``
-    The planted fault of the first circuit ties one ESD pfet's gate to VSS in
-    the schematic of bacwin_esd. The rows simulate the pair from its extracted
-    layout, so the patch does not reach them, idd_off stays at 0.006 to 0.020 uA and the
-    fault is not caught. It stays in as a listed miss. The schematic with the
-    slip would fail LVS of the pair's own configuration.
-
-The other planted faults are caught: Ls taking Lg's value in the top level
-(S11), the inverted gate of the fast-charge switch across R_ISO (the model
-row), a missing via3 on the DC block's top plate (LVS of the core), and an
-off-by-one in the sequencer's count (its testbench).
-
-Not covered here: the bias block is not drawn, so it is simulated from its
-schematic with estimated wire loads. ngspice has no periodic noise analysis,
-and the noise figure is that of the macro in its on state from .noise. The
+Not covered here: the blocks are extracted one by one, so the wiring between
+them is in no simulation. The ground case holds 0.1 nH of ground bond, and
+no figure here is taken with more. ngspice has no periodic noise analysis, and
+the noise figure is that of the macro in its on state from .noise. The
 sequencer's junction areas are missing from the kit's cell netlists, so its
-junction leakage is not in idd_off. The minimum pulse width of ENABLE and
-RST_N was measured on the sequencer's transistor cells at tt and ss_cold only.
+junction leakage is not in idd_off, and the decoupling's gate leakage is not
+in it either. The minimum pulse width of ENABLE and RST_N was measured on the
+sequencer's transistor cells at tt and ss_cold only.

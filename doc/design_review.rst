@@ -592,8 +592,8 @@ a row names the CI run.
      - The set-up took three commands.
      - ``make`` makes ``build/venv`` from requirements.txt when it is
        missing, so a fresh clone needs ``make`` and ``make test``.
-     - the two commands run on a fresh clone with an empty HOME, timed in
-       the closing record of the change
+     - the two commands run on a fresh clone of 79fd736 with an empty HOME
+       and 8 cores: ``make`` 878 s, ``make test`` after it 1143 s
 
 Moving the mirror reference into the core
 -----------------------------------------
