@@ -8,7 +8,7 @@ Bacwin ac: gain from the source EMF to the mixer load and S11, 3.2 to 4.8 GHz
 .param design_ratio=56.0
 .csparam ratio_stated={design_ratio}
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 .control
 op

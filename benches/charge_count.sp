@@ -10,7 +10,7 @@ Bacwin charge count: the least CHARGE_CYCLES for which the supply current settle
 * as in the wake bench, against step-to-step ringing after the clock edges
 .option xmu=0.45
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 .control
 save i(vdd) i(vseq) v(ready)

@@ -29,7 +29,10 @@ RCBOT vcas 0 13.4k
 * follower input
 CFOL out 0 45f
 
-X1 in src out ld vbias vgate vcas vdd 0 bacwin_core
+* high-gain mode
+VSTEP step_on 0 0
+
+X1 in src out ld vbias vgate vcas step_on vdd 0 bacwin_core
 
 .control
 op

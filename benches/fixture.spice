@@ -4,6 +4,7 @@
 .param emf_ac=1 emf_amp=0 f_tone=4e9 t_tone=0 r_source=50
 .param t_enable=101n t_disable=1e-3 t_reset=5n t_clk=10n t_period=20n charge_cycles=7
 .param l_ground=0.1n
+.param gain_low_start=0 t_gain_first=1 t_gain_second=2
 
 * supply through a bond wire, 1 nH and 0.1 ohm from the ideal source
 VDD vdd_source 0 {vdd}
@@ -46,3 +47,10 @@ RCC3 cc3_src cc3 1k
 RCC2 cc2_src cc2 1k
 RCC1 cc1_src cc1 1k
 RCC0 cc0_src cc0 1k
+
+* GAIN_LOW, 0.2 ns edges through 50 ohm. It starts at gain_low_start and toggles at
+* t_gain_first and again at t_gain_second.
+VGAIN gain_src 0 pwl(0 {vdd*gain_low_start} {t_gain_first} {vdd*gain_low_start}
++ {t_gain_first+0.2n} {vdd*(1-gain_low_start)} {t_gain_second} {vdd*(1-gain_low_start)}
++ {t_gain_second+0.2n} {vdd*gain_low_start})
+RGAIN gain_src gain_low 50

@@ -13,7 +13,7 @@ XESD rfin vdd ret_esd bacwin_esd
 XLSH rfin ret_lsh bacwin_inductor l=2.502n
 XLG rfin in bacwin_inductor l=2.823n
 XLS src ret_ls bacwin_inductor l=0.450n
-XCORE in src out ld vbias vgate vcas vdd ret_core bacwin_core
+XCORE in src out ld vbias vgate vcas step_on vdd ret_core bacwin_core
 XLPK vdd ld bacwin_inductor l=5.5n
 XBIAS ibias bias_on fast_charge clamp_n vbias vcas vfg vgate vdd ret_bias bacwin_bias
 XFOL out rfout vfg vbias fast_charge vdd ret_follower bacwin_follower

@@ -6,7 +6,7 @@ Bacwin ground sweep: Rollett K and delta against the inductance of the macro's V
 * port 1 replaces the source, so the fixture's EMF branch is left open
 .param r_source=1e12
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 

@@ -3,7 +3,7 @@ Bacwin noise: noise figure at the mixer load, source at 290 K, 3.2 to 4.8 GHz
 .include benches/fixture.spice
 .include benches/controls_on.spice
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 .control
 * The source resistor is noiseless, so inoise is the circuit's own noise

@@ -10,7 +10,7 @@ Bacwin stability: Rollett K and delta, 50 ohm ports at RFIN and RFOUT, 0.1 to 20
 * then returns through the fixture's ground bond, which the input loop shares,
 * so this is the stricter case of the two port references.
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 

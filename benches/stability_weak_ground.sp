@@ -8,7 +8,7 @@ Bacwin stability on a weak ground: 0.3 nH in the macro's VSS return, port 2 on t
 * the source stay on the bench ground.
 .param r_source=1e12 l_ground=0.3n
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 

@@ -17,7 +17,7 @@ Bacwin wake: power-down, enable just after a clock edge, wake-up and power-down 
 * times longer.
 .option xmu=0.45
 
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 .control
 save i(vdd) i(vseq) v(ready) v(clamp_n) v(x1.vbias) v(x1.vgate)

@@ -8,7 +8,7 @@
 .include bacwin_follower.spice
 .include bacwin_decap.spice
 
-.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N VDD VSS lg=2.823n ls=0.450n lsh=2.502n lpk=5.5n
+.subckt bacwin RFIN RFOUT IBIAS BIAS_ON FAST_CHARGE CLAMP_N STEP_ON VDD VSS lg=2.823n ls=0.450n lsh=2.502n lpk=5.5n
 
 * pad protection
 XESD RFIN VDD VSS bacwin_esd
@@ -21,7 +21,7 @@ XLG RFIN IN bacwin_inductor l={lg}
 XLS SRC VSS bacwin_inductor l={ls}
 
 * amplifier and shunt-peaked load
-XCORE IN SRC OUT LD VBIAS VGATE VCAS VDD VSS bacwin_core
+XCORE IN SRC OUT LD VBIAS VGATE VCAS STEP_ON VDD VSS bacwin_core
 XLPK VDD LD bacwin_inductor l={lpk}
 
 * bias and wake-up

@@ -1,5 +1,5 @@
 * bacwin_core
-.subckt bacwin_core IN SRC OUT LD VBIAS VGATE VCAS VDD VSS
+.subckt bacwin_core IN SRC OUT LD VBIAS VGATE VCAS STEP_ON VDD VSS
 
 * DC block and gate feed
 * 2.0 pF is 20 ohm at 4 GHz, which Lg absorbs; it is a third of the charge that the wake
@@ -19,8 +19,32 @@ XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=49.5
 * cascode
 * M2 80 x 2.5 um at 27 uA/um (gm/ID table nfet L=0.15: 31 uA/um, gm/ID 9.0), two thirds of M1. A third of M1 left the
 * cascode node swinging at twice the gate, so Cgd Miller and gds of M1 cost 1 dB; drains shared in pairs.
+* It is one row of 80 fingers on two gates: M2A, the first 12, always on VCAS, and M2B, the other 68,
+* on VKEEP, which the low-gain step pulls to VSS.
 * Junctions as drawn: one row of 80 on 0.33 um strips, the outer source strips shared with the dummies.
-XM2 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=33 as=33 pd=226.4 ps=226.4
+XM2A OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.95 as=4.95 pd=33.96 ps=33.96
+XM2B OUT VKEEP D1 VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=68 ad=28.05 as=28.05 pd=192.44 ps=192.44
+
+* low-gain step
+* In the low-gain mode M3 takes the cascode current that M2B gave up and returns it to VDD, so
+* M1's current and the match stay. The signal at OUT falls to M2A's share, about 12 of the 39
+* fingers that D1 then feeds (10.6 to 11.0 dB in band over the corners). The split is narrower than
+* M2 so that D1 sits 75 mV lower and M1's current falls a little rather than rises, and the narrower
+* pair makes less partition noise; 40 fingers wider gave 0.4 dB more noise figure at the same step.
+XM3 VDD VSTEER D1 VSS sky130_fd_pr__nfet_01v8 w=67.5 l=0.15 nf=27 ad=11.1375 as=11.1375 pd=76.41 ps=76.41
+
+* step switches
+* Each switched gate is an inverter whose pfet sits on VCAS, so its high level is VCAS. The 2 pF on
+* each gate is M2B's and M3's RF ground, as XCCAS is M2A's: through the pass pfet alone M2B cost
+* 1.3 dB of gain at ss_hot. The pass pfets sit in wells on VCAS, clear of body effect.
+XSTN STEP_ON_B STEP_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
+XSTP STEP_ON_B STEP_ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage length
+XPK VKEEP STEP_ON VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.56 as=8.64 pd=55.26 ps=64.32 $ 0.2 ns into 2 pF
+XNK VKEEP STEP_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ns out of 2 pF
+XPS VSTEER STEP_ON_B VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.56 as=8.64 pd=55.26 ps=64.32 $ 0.2 ns into 2 pF
+XNS VSTEER STEP_ON_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ns out of 2 pF
+XCKEEP VKEEP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCSTEER VSTEER VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * end dummies
 * One finger at each end of every row, gate and outer strip on VSS. They are real devices

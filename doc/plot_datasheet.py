@@ -45,6 +45,20 @@ TABLE_ROWS = [
     ("stability_bias", "RFOUT DC shift from the stability port (mV)", "extracted"),
     ("clamped_before_enable", "VBIAS before ENABLE (mV)", "extracted"),
     ("model_chi_bracketed", "Model's least F_match inside the chi sweep", "model"),
+    ("gain_step", "Low-gain step, least in band (dB, own row)", "extracted"),
+    ("gain_low", "Low-gain gain, least in band (dB, own row)", "extracted"),
+    ("s11_low", "Low-gain S11, greatest in band (dB, own row)", "extracted"),
+    ("nf_low", "Low-gain noise figure, greatest in band (dB, own row)", "extracted"),
+    ("stability_k_low", "Low-gain Rollett K, port 2 on bench ground (own row)", "extracted"),
+    ("stability_delta_low", "Low-gain Rollett delta, port 2 on bench ground (own row)", "extracted"),
+    ("stability_k_low_weak_ground", "Low-gain Rollett K, 0.3 nH ground, port 2 on VSS (own row)", "extracted"),
+    ("stability_delta_low_weak_ground", "Low-gain Rollett delta, 0.3 nH ground, port 2 on VSS (own row)", "extracted"),
+    ("ip1db_low", "Low-gain input 1 dB compression, tt (dBm, own row)", "extracted"),
+    ("idd_low", "Low-gain less high-gain supply current, tt (mA, own row)", "extracted"),
+    ("gain_switch", "GAIN_LOW edge to gain within 1 dB, tt (ns, own row)", "extracted"),
+    ("gain_switch_ready", "Least READY through both mode changes, tt (V, own row)", "extracted"),
+    ("function_low", "Whole circuit woken in the low-gain mode, 4 GHz gain (dB, own row)", "extracted"),
+    ("model_nf_low", "Low-gain model NF less .noise NF at 4 GHz (dB, own row)", "model and extracted"),
     ("seq_bench", "Sequencer testbench failures", "RTL"),
     ("seq_bench_checks", "Sequencer testbench checks", "RTL"),
     ("seq_reset", "Sequencer unknown outputs after reset", "RTL"),
@@ -75,6 +89,12 @@ FIGURE_ROWS = [
     ("model", "gopt_4ghz_ms", "Model Gopt at 4 GHz (mS)"),
     ("model", "bopt_4ghz_ms", "Model Bopt at 4 GHz (mS)"),
     ("model", "m1_ft_ghz", "M1 fT (GHz)"),
+    ("low_gain", "gain_step_4ghz_db", "Low-gain step at 4 GHz (dB)"),
+    ("low_gain", "gain_low_4ghz_db", "Low-gain gain at 4 GHz (dB)"),
+    ("low_gain", "nf_low_4ghz_db", "Low-gain noise figure at 4 GHz (dB)"),
+    ("low_gain", "out_low_dc_v", "OUT in the low-gain mode (V)"),
+    ("model", "nf_low_model_db", "Model low-gain noise figure at 4 GHz (dB)"),
+    ("model", "nf_low_spice_db", ".noise low-gain noise figure at 4 GHz (dB)"),
     ("model", "chi_model_opt", "chi at the model's least worst in-band F_match"),
     ("model", "ls_model_opt_nh", "Ls at the model's least worst in-band F_match (nH)"),
 ]
@@ -265,6 +285,52 @@ def plot_frequency(signoff, output):
     plt.close(figure)
 
 
+def plot_low_gain(signoff, output):
+    figure, axes = plt.subplots(2, 2, figsize=(9, 6.4))
+    for corner in CORNERS:
+        high = read_curve(os.path.join(run_folder(signoff, "ac", corner), "ac_curves.txt"))
+        low = read_curve(os.path.join(run_folder(signoff, "low_gain", corner), "low_curves.txt"))
+        for curve, style, mode in ((high, "-", "high"), (low, "--", "low")):
+            for column in ("gain_db", "s11_db"):
+                if column not in curve:
+                    raise DataError(f"{mode}-gain curve at {corner}: no column {column}")
+            frequency = [f / 1e9 for f in curve["frequency"]]
+            axes[0][0].plot(frequency, curve["gain_db"], style, color=COLOURS[corner],
+                            label=corner if mode == "high" else None)
+            axes[0][1].plot(frequency, curve["s11_db"], style, color=COLOURS[corner])
+    axes[0][0].set_ylabel("Gain, EMF to mixer load (dB)")
+    axes[0][1].set_ylabel("S11 (dB)")
+    for axis in axes[0]:
+        axis.set_xlabel("Frequency (GHz); solid high gain, dashed low gain")
+    axes[0][0].legend(fontsize=8)
+
+    for bench, style, mode in (("compression", "o-", "high gain"), ("compression_low", "s--", "low gain")):
+        points = read_curve(os.path.join(run_folder(signoff, bench, "tt"), "compression_points.txt"))
+        for column in ("power_dbm", "gain_db"):
+            if column not in points:
+                raise DataError(f"{bench} tt: no column {column}")
+        order = sorted(range(len(points["power_dbm"])), key=lambda index: points["power_dbm"][index])
+        axes[1][0].plot([points["power_dbm"][index] for index in order], [points["gain_db"][index] for index in order],
+                        style, color="black", label=mode)
+    axes[1][0].set_xlabel("Available input power at 4 GHz, tt (dBm)")
+    axes[1][0].set_ylabel("Gain (dB)")
+    axes[1][0].legend(fontsize=8)
+
+    switch = read_curve(os.path.join(run_folder(signoff, "gain_switch", "tt"), "gain_switch_curve.txt"))
+    for column in ("time", "gain_db"):
+        if column not in switch:
+            raise DataError(f"gain_switch tt: no column {column}")
+    axes[1][1].plot([value * 1e9 for value in switch["time"]], switch["gain_db"], color="black")
+    axes[1][1].set_xlabel("Time (ns), tt; GAIN_LOW rises at 221 ns and falls at 301 ns")
+    axes[1][1].set_ylabel("4 GHz gain in 1 ns windows (dB)")
+    for axis in axes.flat:
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Both gain modes, extracted blocks with the package network, signoff run of signoff/bacwin.toml", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
 def plot_chi(signoff, sweep, output):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     bound = s11_bound(sweep, -7.0)
@@ -408,6 +474,7 @@ def main(argv=None):
         plot_frequency(args.signoff, os.path.join(args.output, "datasheet_frequency.png"))
         plot_chi(args.signoff, args.sweep, os.path.join(args.output, "datasheet_chi.png"))
         plot_wake(args.signoff, os.path.join(args.output, "datasheet_wake.png"))
+        plot_low_gain(args.signoff, os.path.join(args.output, "datasheet_low_gain.png"))
         write_table(values, os.path.join(args.output, "datasheet_table.rst"), "spec/values.csv of signoff run")
         write_figures(args.signoff, os.path.join(args.output, "datasheet_figures.rst"), "the benches' run logs")
     except DataError as error:

@@ -19,6 +19,18 @@ set_load 0.02 [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports {ENABLE RST_N}]
 set_false_path -from [get_ports {ENABLE RST_N}]
 
+# GAIN_LOW is asynchronous to CLK as well. It reaches the data of gain_first,
+# which gain_second is there to absorb, and the data of the gate latch. It
+# decides that data only once READY is high and the two GAIN_LOW flops agree,
+# when every other flop has data equal to its state, so a late or shortened
+# gated clock pulse cannot move them. Its hold checks are dropped, and its setup
+# checks give way to a bound of one period, which keeps STEP_ON within three
+# edges of a change. A false path alone would leave gain_first unconstrained,
+# because GAIN_LOW is all that drives its data.
+set_input_delay 0.0 -clock clk [get_ports GAIN_LOW]
+set_false_path -hold -from [get_ports GAIN_LOW]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports GAIN_LOW]
+
 # CHARGE_CYCLES is a static setting (tied off, 7 by default). A false path
 # rather than case analysis keeps the compare logic timed for every setting.
 set_input_delay 0.0 -clock clk [get_ports {CHARGE_CYCLES[*]}]

@@ -30,7 +30,7 @@ export DONT_BUFFER_PORTS = 1
 
 # clock tree
 # The tree is built on gated_clock alone, with small buffers and no dummy load
-# for its seven flops. A tree on CLK would toggle in power-down and would only
+# for its nine flops. A tree on CLK would toggle in power-down and would only
 # balance the latch of the clock gate, which has half a period to spare.
 # gated_clock must stay the output of one AND, or CTS stops with CTS-0056.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clock \

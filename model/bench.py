@@ -160,7 +160,7 @@ def whole_circuit(folder, header, netlist, design, nets):
              design.inductor_text, design.top_deck_text(),
              f".include {os.path.abspath('benches/fixture.spice')}",
              f".include {os.path.abspath('benches/controls_on.spice')}",
-             "X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin", ".control", "op"]
+             "X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin", ".control", "op"]
     names = {}
     for index, net in enumerate(voltages):
         if net == "0":

@@ -1,7 +1,7 @@
 * M1's gate capacitance at the operating point, overlap included, for chi.
 * sizing/chi_sweep.py puts the tt corner and the schematic cells ahead of this
 * text, because an extracted core has no device named xm1.
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin
 
 .control
 op

@@ -2,7 +2,7 @@
 * lg_tune, ls_tune and lsh_tune. sizing/chi_sweep.py puts the corner, the cells
 * and these parameters ahead of this text and reads the files that it writes.
 .csparam with_noise={noise_on}
-X1 rfin rfout ibias bias_on fast_charge clamp_n vdd vss bacwin lg={lg_tune} ls={ls_tune} lsh={lsh_tune}
+X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin lg={lg_tune} ls={ls_tune} lsh={lsh_tune}
 
 .control
 set wr_singlescale
