@@ -1,4 +1,4 @@
-Bacwin core alone: gain at 4.8 GHz from a 50 ohm source through Lg to OUT
+Bacwin core alone: gain at 4.8 GHz from a 50 ohm source through Lg to OUT, in both gain modes
 .include cells/bacwin_inductor.spice
 .include cells/bacwin_core.spice
 .include cells/bacwin_decap.spice
@@ -29,7 +29,7 @@ RCBOT vcas 0 13.4k
 * follower input
 CFOL out 0 45f
 
-* high-gain mode
+* high-gain mode first, then STEP_ON at VDD
 VSTEP step_on 0 0
 
 X1 in src out ld vbias vgate vcas step_on vdd 0 bacwin_core
@@ -41,6 +41,7 @@ let ratio = i(vld)/@iref[dc]
 let out_dc = v(out)
 let d1_dc = v(x1.d1)
 let ref_low_dc = v(x1.ref_low)
+set vdd_now = "$&v(vdd)"
 echo "core_ma = $&core_ma"
 echo "out_dc_v = $&out_dc"
 echo "d1_dc_v = $&d1_dc"
@@ -50,5 +51,16 @@ echo "mirror_ratio = $&ratio"
 ac lin 1 4.8e9 4.8e9
 let gain_4g8 = db(v(out)/v(emf))
 echo "gain_4g8_db = $&gain_4g8"
+set gain_high = $&gain_4g8
+
+alter @vstep[dc] = $vdd_now
+op
+let core_low_ma = i(vld)*1e3
+echo "core_low_ma = $&core_low_ma"
+ac lin 1 4.8e9 4.8e9
+let gain_low_4g8 = db(v(out)/v(emf))
+let step_4g8 = $gain_high - gain_low_4g8
+echo "gain_low_4g8_db = $&gain_low_4g8"
+echo "step_4g8_db = $&step_4g8"
 .endc
 .end
