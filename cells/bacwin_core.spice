@@ -31,17 +31,18 @@ XM2B OUT VKEEP D1 VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=68 ad=28.05 as=28.
 * fingers that D1 then feeds (10.6 to 11.0 dB in band over the corners). The split is narrower than
 * M2 so that D1 sits 75 mV lower and M1's current falls a little rather than rises, and the narrower
 * pair makes less partition noise; 40 fingers wider gave 0.4 dB more noise figure at the same step.
-XM3 VDD VSTEER D1 VSS sky130_fd_pr__nfet_01v8 w=67.5 l=0.15 nf=27 ad=11.1375 as=11.1375 pd=76.41 ps=76.41
+* Junctions as drawn: rows of 14 and 13 beside M2 on 0.33 um strips, no dummies, VDD on the outer strips.
+XM3 VDD VSTEER D1 VSS sky130_fd_pr__nfet_01v8 w=67.5 l=0.15 nf=27 ad=12.375 as=11.55 pd=84.9 ps=79.24
 
 * step switches
 * Each switched gate is an inverter whose pfet sits on VCAS, so its high level is VCAS. The 2 pF on
 * each gate is M2B's and M3's RF ground, as XCCAS is M2A's: through the pass pfet alone M2B cost
-* 1.3 dB of gain at ss_hot. The pass pfets sit in wells on VCAS, clear of body effect.
+* 1.3 dB of gain at ss_hot. The pass pfets sit in one n-well on VCAS, clear of body effect.
 XSTN STEP_ON_B STEP_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 XSTP STEP_ON_B STEP_ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage length
-XPK VKEEP STEP_ON VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.56 as=8.64 pd=55.26 ps=64.32 $ 0.2 ns into 2 pF
+XPK VKEEP STEP_ON VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 0.2 ns into 2 pF
 XNK VKEEP STEP_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ns out of 2 pF
-XPS VSTEER STEP_ON_B VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.56 as=8.64 pd=55.26 ps=64.32 $ 0.2 ns into 2 pF
+XPS VSTEER STEP_ON_B VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 0.2 ns into 2 pF
 XNS VSTEER STEP_ON_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ns out of 2 pF
 XCKEEP VKEEP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCSTEER VSTEER VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -10,6 +10,18 @@ REF_DUMMIES = 16  # on each side of M_REF, so that its stress matches that of M1
 REF_FINGERS = 24
 REPLICA_FINGERS = 16
 RL_PITCH = 2.0
+M2A_FINGERS = 12
+M3_FINGERS = (14, 13)  # left and right of M2
+SWITCH_STRIP = 0.29
+
+# step switches, right of the ring: the n fingers hang from SWITCH_N_TOP, the pass pfets stand on
+# SWITCH_P_Y in one n-well on VCAS, and the gate tracks run in met2 between them
+SWITCH_X = 97.0
+SWITCH_N_TOP = 3.0
+SWITCH_P_Y = 5.6
+TRACKS = {"STEP_ON": 3.395, "STEP_ON_B": 3.955}
+# gate nets of the pass inverters, left to right: XPK with XNK, then XPS with XNS
+PASS_GATES = ["STEP_ON", "STEP_ON_B"]
 
 
 def row_width(fingers):
@@ -17,15 +29,18 @@ def row_width(fingers):
     return (fingers + 3) * 0.33 + (fingers + 2) * GATE_L
 
 
-def tap_strip(layout, x0, y0, x1, y1):
-    """A substrate tap strip in tap and li, contacted along its length."""
+def tap_strip(layout, x0, y0, x1, y1, kind="p", metal=False):
+    """A substrate (kind "p") or well (kind "n") tap strip in tap and li, contacted along its length."""
     layout.rect("tap", x0, y0, x1, y1)
     layout.rect("li", x0, y0, x1, y1)
     if x1 - x0 > y1 - y0:
         layout.cuts("licon", x0 + 0.08, y0 + 0.06, x1 - 0.08, y1 - 0.06)
     else:
         layout.cuts("licon", x0 + 0.06, y0 + 0.25, x1 - 0.06, y1 - 0.25)
-    layout.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    layout.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if metal:
+        layout.cuts("mcon", x0 + 0.1, y0 + 0.03, x1 - 0.1, y1 - 0.03)
+        layout.rect("met1", x0, y0, x1, y1)
 
 
 def gate_pad(layout, x0, x1, y_row):
@@ -49,9 +64,54 @@ def gate_bus(layout, rows, x0, x1, y_row):
         drains = [strip for strip in row.strips if strip[2] == "d"]
         for strip_x0, strip_x1, _ in drains[1::4]:
             centre = (strip_x0 + strip_x1) / 2
+            if not x0 < centre < x1:
+                continue
             layout.rect("met1", centre - 0.2, y_row - 0.455, centre + 0.2, y_row - 0.19)
             layout.rect("mcon", centre - 0.085, y_row - 0.41, centre + 0.085, y_row - 0.24)
             layout.rect("via", centre - 0.075, y_row - 0.4, centre + 0.075, y_row - 0.25)
+
+
+def top_gate_bus(layout, row, x0, x1, y_top):
+    """The upper li gate bus of a row whose diffusion ends at y_top, strapped in met2 from x0 to x1.
+
+    gate_bus turned over: the islands sit over every fourth strip that falls to the lower bus.
+    """
+    layout.rect("li", row.gates[0][0], y_top + 0.19, row.gates[-1][1], y_top + 0.55)
+    layout.rect("met2", x0, y_top + 0.13, x1, y_top + 0.47)
+    falling = [strip for strip in row.strips if strip[2] == "d"]
+    for strip_x0, strip_x1, _ in falling[1::4]:
+        centre = (strip_x0 + strip_x1) / 2
+        layout.rect("met1", centre - 0.2, y_top + 0.19, centre + 0.2, y_top + 0.455)
+        layout.rect("mcon", centre - 0.085, y_top + 0.24, centre + 0.085, y_top + 0.41)
+        layout.rect("via", centre - 0.075, y_top + 0.25, centre + 0.075, y_top + 0.4)
+
+
+def li_to_met2(layout, x, y):
+    """mcon, met1 pad and via from a li shape at (x, y) up to met2."""
+    layout.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    layout.rect("met1", x - 0.165, y - 0.13, x + 0.165, y + 0.13)
+    layout.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    layout.rect("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def hanging_finger(layout, centre, top, w, l):
+    """One n finger hanging from top on SWITCH_STRIP strips, its gate contact above it, left of the
+    centre. Returns the x of the source (left) and drain (right) strips."""
+    half = l / 2
+    layout.rect("diff", centre - half - SWITCH_STRIP, top - w, centre + half + SWITCH_STRIP, top)
+    layout.rect("nsdm", centre - half - SWITCH_STRIP - 0.125, top - w - 0.125,
+                centre + half + SWITCH_STRIP + 0.125, top + 0.125)
+    strips = []
+    for x in (centre - half - SWITCH_STRIP / 2, centre + half + SWITCH_STRIP / 2):
+        layout.cuts("licon", x - 0.085, top - w + 0.06, x + 0.085, top - 0.06)
+        layout.rect("li", x - 0.085, top - w - 0.02, x + 0.085, top + 0.02)
+        layout.cuts("mcon", x - 0.085, top - w + 0.06, x + 0.085, top - 0.06)
+        strips.append(x)
+    layout.rect("poly", centre - half, top - w - 0.13, centre + half, top + 0.56)
+    layout.rect("poly", centre - 0.265, top + 0.23, centre + 0.005, top + 0.56)
+    layout.rect("npc", centre - 0.315, top + 0.21, centre + 0.055, top + 0.58)
+    layout.rect("licon", centre - 0.215, top + 0.31, centre - 0.045, top + 0.48)
+    return strips
 
 
 def stack_to_met4(layout, x0, y0, x1, y1):
@@ -120,14 +180,38 @@ def draw():
     # M2 right above M1, its source bus on M1's drain bus, which is D1
     m2_x0 = round((m1_x1 - row_width(80)) / 2, 2)
     m2_y0 = top + 1.7
-    m2 = mos_row(layout, "n", m2_x0, m2_y0, FINGER_W, GATE_L, 80, dummy_to_source=False)
+    m2 = mos_row(layout, "n", m2_x0, m2_y0, FINGER_W, GATE_L, 80, dummy_to_source=False, breaks=(M2A_FINGERS,))
     m2_x1 = m2.strips[-1][1]
     layout.rect("met1", 0.0, top + 0.6, m1_x1, top + 1.1)
 
-    # VCAS: M2's gate bus, strapped in met2 and tapped at both ends
-    gate_bus(layout, (m2,), m2_x0 - 0.8, m2_x1 + 0.8, m2_y0)
+    # M2's gate bus in two at the D1 strip after M2A: VCAS on the left, VKEEP on the right
+    split = m2.strips[M2A_FINGERS + 1]
+    gate_bus(layout, (m2,), m2_x0 - 0.8, split[0], m2_y0)
+    gate_bus(layout, (m2,), split[1], m2_x1 + 0.8, m2_y0)
     gate_pad(layout, m2_x0 - 0.8, m2_x0 - 0.1, m2_y0)
     gate_pad(layout, m2_x1 + 0.1, m2_x1 + 0.8, m2_y0)
+    band = (m2_y0 - 0.545, m2_y0 + 0.255)
+    stack_to_met4(layout, m2_x0 - 0.8, band[0], m2_x0 - 0.1, band[1])
+    stack_to_met4(layout, m2_x1 + 0.1, band[0], m2_x1 + 0.8, band[1])
+
+    # M3 in two rows beside M2, on M2's level, so that its D1 strips fall straight onto M1's
+    # drain bus and VDD leaves upwards. The rows have no end dummies, because the schematic has
+    # none for them, and their gates are taken from above, which leaves the band under them to
+    # the VCAS and VKEEP routes.
+    m3_rows = []
+    m3_top = m2_y0 + FINGER_W
+    right_x0 = m1_x1 - (M3_FINGERS[1] + 1) * STRIP - M3_FINGERS[1] * GATE_L
+    for fingers, x0 in zip(M3_FINGERS, (0.0, right_x0)):
+        m3_rows.append(mos_row(layout, "n", x0, m2_y0, FINGER_W, GATE_L, fingers, dummies=False,
+                               drain_up=False, gate_bars=("top",)))
+    m3_left, m3_right = m3_rows
+
+    # VSTEER: each row's upper gate bus strapped in met2 out to a stack at its outer end
+    steer_drops = [(-0.8, -0.1), (m1_x1 + 0.1, m1_x1 + 0.8)]
+    top_gate_bus(layout, m3_left, steer_drops[0][0], m3_left.strips[-1][1], m3_top)
+    top_gate_bus(layout, m3_right, m3_right.strips[0][0], steer_drops[1][1], m3_top)
+    for x0, x1 in steer_drops:
+        stack_to_met4(layout, x0, m3_top + 0.15, x1, m3_top + 0.85)
 
     # R_L: four strips and a dummy at each end, right above M2's drain bus (OUT)
     out_y0, out_y1 = m2.top_bus[1], m2.top_bus[3]
@@ -183,7 +267,8 @@ def draw():
     layout.rect("li", centre_of(m1_left.strips[-1]) - 0.085, 0.9, middle, 1.2)
     layout.rect("li", middle, 0.9, centre_of(m1_right.strips[0]) + 0.085, 1.2)
     layout.rect("li", centre_of(m1_right.strips[-1]) - 0.085, 0.9, ref_gap, 1.2)
-    layout.rect("li", inner[0], m2_y0 + 0.9, centre_of(m2.strips[0]), m2_y0 + 1.2)
+    layout.rect("li", m2_x0 - 1.3, m2_y0 + 0.9, centre_of(m2.strips[0]) + 0.085, m2_y0 + 1.2)
+    layout.rect("li", m2_x0 - 1.3, top + 0.94, m2_x0 - 1.0, m2_y0 + 1.2)
     layout.rect("li", centre_of(m2.strips[-1]) - 0.085, m2_y0 + 0.9, m2_x1 + 1.3, m2_y0 + 1.2)
     layout.rect("li", m2_x1 + 1.0, top + 0.94, m2_x1 + 1.3, m2_y0 + 1.2)
 
@@ -212,8 +297,8 @@ def draw():
     ccas_x0 = cdc_bottom[2] + 2.0
     ccas_top, ccas_bottom = mim(layout, ccas_x0 + 0.2, cap_top - 32.0, 32.0, 32.0)
     vcas_x = ring[2] + 0.7
-    layout.rect("met2", m2_x1 + 0.8, m2_y0 - 0.42, vcas_x + 0.2, m2_y0 - 0.13)
-    layout.rect("met2", vcas_x - 0.2, -3.4, vcas_x + 0.2, m2_y0 - 0.13)
+    mrc_drain = (mrc.strips[1][0] + mrc.strips[1][1]) / 2
+    layout.rect("met2", mrc_drain - 0.3, m2_y0 - 0.42, vcas_x + 0.2, m2_y0 - 0.13)
     stack_to_met4(layout, vcas_x - 0.35, -3.4, vcas_x + 0.35, -2.7)
     layout.rect("met4", ccas_top[2] - 0.5, ccas_top[3] - 0.5, ccas_top[2] + 0.5, -2.7)
     layout.rect("met4", ccas_top[2] - 0.5, -3.4, vcas_x + 0.35, -2.7)
@@ -221,6 +306,23 @@ def draw():
     layout.rect("met3", vss_x - 2.0, ccas_bottom[3] - 0.5, vss_x + 2.0, ring[1] - 0.2)
     layout.rect("met1", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] + 0.1)
     layout.via("met1", "met3", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] - 0.2)
+
+    # M2A's VCAS, from CCAS's top plate up through M1 and along under M2's gate bus
+    rise = (ccas_top[0], ccas_top[0] + 1.0)
+    layout.rect("met4", rise[0], ccas_top[3] - 0.5, rise[1], band[1])
+    layout.rect("met4", m2_x0 - 0.8, band[0], rise[1], band[1])
+
+    # VKEEP and VSTEER decoupling right of CCAS, VSS on their bottom plates through the ring
+    # and the tap strip that carries the ring's lower side on under the switches
+    ckeep_top, ckeep_bottom = mim(layout, ccas_bottom[2] + 2.2, cap_top - 31.6, 31.6, 31.6)
+    csteer_top, csteer_bottom = mim(layout, ckeep_bottom[2] + 2.2, cap_top - 31.6, 31.6, 31.6)
+    vss_tap_x1 = (csteer_bottom[0] + csteer_bottom[2]) / 2 + 2.5
+    tap_strip(layout, ring[2], ring[1], vss_tap_x1, inner[1], metal=True)
+    for bottom in (ckeep_bottom, csteer_bottom):
+        vss_x = (bottom[0] + bottom[2]) / 2
+        layout.rect("met3", vss_x - 2.0, bottom[3] - 0.5, vss_x + 2.0, ring[1] - 0.2)
+        layout.rect("met1", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] + 0.1)
+        layout.via("met1", "met3", vss_x - 2.0, ring[1] - 1.0, vss_x + 2.0, ring[1] - 0.2)
 
     # M_REF's sources to the ring
     layout.rect("met1", mref.bottom_bus[0], inner[1], mref.bottom_bus[2], mref.bottom_bus[1])
@@ -249,9 +351,96 @@ def draw():
     layout.rect("met3", riso_x - 0.3, riso_top[3] - 0.6, riso_x + 0.3, vbias_y + 0.5)
     layout.via("met1", "met3", riso_x - 0.3, riso_top[3] - 0.6, riso_x + 0.3, riso_top[3])
 
-    # VDD has no device in the core; a met1 stub carries its label
+    # step switches right of the ring
+    # Three inverters share a pair of gate tracks in met2: STEP_ON's, which makes STEP_ON_B, at
+    # the right in its own n-well on VDD, and the two pass inverters, whose pfets stand in one
+    # n-well on VCAS, tapped along the top, with their n fingers hanging below them.
     vdd_y = ring[3] + 0.6
-    layout.rect("met1", centre - 5.0, vdd_y, centre + 5.0, vdd_y + 0.5)
+    track_ends = {net: [] for net in TRACKS}
+    pass_rows = []
+    row_x = SWITCH_X
+    for net in PASS_GATES:
+        row = mos_row(layout, "p", row_x, SWITCH_P_Y, 6.0, GATE_L, 8, sd=SWITCH_STRIP, dummies=False,
+                      drain_up=False, gate_bars=("bottom",))
+        middle_x = (row.strips[0][0] + row.strips[-1][1]) / 2
+        source, drain = hanging_finger(layout, middle_x, SWITCH_N_TOP, 4.0, GATE_L)
+        layout.rect("met1", source - 0.115, ring[1], source + 0.115, SWITCH_N_TOP + 0.04)
+        layout.rect("met1", drain - 0.115, SWITCH_N_TOP - 4.04, drain + 0.115, row.bottom_bus[3])
+        # the n finger's gate contact joins the pfet's gate bar in li, tapped at its net's track
+        layout.rect("li", middle_x - 0.5, SWITCH_N_TOP + 0.23, middle_x - 0.045, row.gate_ends[0][3])
+        li_to_met2(layout, middle_x - 0.295, TRACKS[net])
+        track_ends[net].append(middle_x - 0.455)
+        pass_rows.append(row)
+        row_x = row.strips[-1][1] + 1.5
+    keep, steer = pass_rows
+    well = (SWITCH_X - 0.6, SWITCH_P_Y - 0.6, steer.strips[-1][1] + 0.6, SWITCH_P_Y + 7.4)
+    layout.rect("nwell", *well)
+    tap_strip(layout, well[0] + 0.3, keep.top_bus[1] + 0.055, well[2] - 0.3, keep.top_bus[3] - 0.105,
+              kind="n", metal=True)
+
+    # VCAS from the riser beside the ring to the well's tap strip
+    layout.rect("met2", vcas_x - 0.2, -3.4, vcas_x + 0.2, keep.top_bus[3])
+    layout.rect("met2", vcas_x - 0.2, keep.top_bus[1], well[0] + 1.1, keep.top_bus[3])
+    layout.via("met1", "met2", well[0] + 0.3, keep.top_bus[1], well[0] + 1.1, keep.top_bus[3])
+
+    # STEP_ON's inverter, its gate on the STEP_ON track and its drains on the STEP_ON_B track,
+    # its well 1.7 um clear of the VCAS well
+    inverter_x = well[2] + 2.5
+    p_y0 = SWITCH_N_TOP + 0.8
+    source, drain = hanging_finger(layout, inverter_x, SWITCH_N_TOP, 0.42, GATE_L)
+    layout.rect("met1", source - 0.115, ring[1], source + 0.115, SWITCH_N_TOP + 0.04)
+    layout.rect("met1", drain - 0.115, SWITCH_N_TOP - 0.42 - 0.04, drain + 0.115, SWITCH_N_TOP + 0.04)
+    half = 0.125 + SWITCH_STRIP
+    layout.rect("diff", inverter_x - half, p_y0, inverter_x + half, p_y0 + 1.0)
+    layout.rect("psdm", inverter_x - half - 0.125, p_y0 - 0.125, inverter_x + half + 0.125, p_y0 + 1.125)
+    layout.rect("poly", inverter_x - 0.125, SWITCH_N_TOP + 0.4, inverter_x + 0.125, p_y0 + 1.13)
+    for x in (inverter_x - 0.27, inverter_x + 0.27):
+        layout.cuts("licon", x - 0.085, p_y0 + 0.06, x + 0.085, p_y0 + 0.94)
+        layout.rect("li", x - 0.085, p_y0 - 0.02, x + 0.085, p_y0 + 1.02)
+        layout.cuts("mcon", x - 0.085, p_y0 + 0.06, x + 0.085, p_y0 + 0.94)
+        layout.rect("met1", x - 0.115, p_y0 - 0.04, x + 0.115, p_y0 + 1.04)
+    layout.rect("li", inverter_x + 0.135, SWITCH_N_TOP - 0.02, inverter_x + 0.355, p_y0 + 0.02)
+    layout.rect("li", inverter_x - 0.215, SWITCH_N_TOP + 0.23, inverter_x - 0.045, SWITCH_N_TOP + 0.56)
+    li_to_met2(layout, inverter_x - 0.13, TRACKS["STEP_ON"])
+    output_y = TRACKS["STEP_ON_B"]
+    layout.rect("met1", inverter_x + 0.11, output_y - 0.13, inverter_x + 0.43, output_y + 0.13)
+    layout.rect("via", inverter_x + 0.195, output_y - 0.075, inverter_x + 0.345, output_y + 0.075)
+    track_ends["STEP_ON"] += [inverter_x - 0.29, inverter_x + 1.5]
+    track_ends["STEP_ON_B"] += [inverter_x + 0.11, inverter_x + 0.43]
+    for net, ends in track_ends.items():
+        layout.rect("met2", min(ends), TRACKS[net] - 0.13, max(ends), TRACKS[net] + 0.13)
+
+    # its n-well on VDD, tapped above the pfet, and VDD up to the rail
+    tap_strip(layout, inverter_x - 0.6, p_y0 + 1.4, inverter_x + 0.6, p_y0 + 1.74, kind="n", metal=True)
+    layout.rect("nwell", inverter_x - 0.8, SWITCH_N_TOP + 0.45, inverter_x + 0.8, p_y0 + 2.0)
+    layout.rect("met1", inverter_x - 0.385, p_y0 + 1.0, inverter_x - 0.155, p_y0 + 1.4)
+    layout.rect("met1", inverter_x - 0.5, p_y0 + 1.4, inverter_x + 0.5, vdd_y + 0.5)
+
+    # VKEEP from the keep pfet's drain bus along under M2 to M2B's end of the gate bus, and down
+    # to its cap; VSTEER from the steer pfet's drain bus over the core to both M3 rows, and down
+    keep_drop = (SWITCH_X - 3.4, SWITCH_X - 2.4)
+    layout.rect("met1", keep_drop[0], keep.bottom_bus[1], SWITCH_X, keep.bottom_bus[3])
+    layout.via("met1", "met4", keep_drop[0], keep.bottom_bus[1], keep_drop[1], keep.bottom_bus[3])
+    layout.rect("met4", m2_x1 + 0.1, band[0], keep_drop[1], band[1])
+    layout.rect("met4", keep_drop[0], ckeep_top[3] - 0.5, keep_drop[1], keep.bottom_bus[3])
+    steer_drop = (steer.strips[-1][1] - 1.2, steer.strips[-1][1] - 0.1)
+    steer_y = (rl_y0 + 2.2, rl_y0 + 2.8)  # over R_L's bodies, clear of its OUT heads
+    layout.via("met1", "met4", steer_drop[0], steer.bottom_bus[1], steer_drop[1], steer.bottom_bus[3])
+    layout.rect("met4", steer_drop[0], csteer_top[3] - 0.5, steer_drop[1], steer_y[1])
+    layout.rect("met4", steer_drops[0][0], steer_y[0], steer_drop[1], steer_y[1])
+    for x0, x1 in steer_drops:
+        layout.rect("met4", x0, m3_top + 0.15, x1, steer_y[1])
+
+    # VDD: the M3 rows' drain buses up through the ring to a rail above it, which runs on to the
+    # STEP_ON inverter
+    risers = []
+    for row in m3_rows:
+        x = (row.top_bus[0] + row.top_bus[2]) / 2
+        layout.via("met1", "met2", x - 0.5, row.top_bus[1] + 0.05, x + 0.5, row.top_bus[3])
+        layout.rect("met2", x - 0.5, row.top_bus[1] + 0.05, x + 0.5, vdd_y + 0.5)
+        layout.via("met1", "met2", x - 0.5, vdd_y, x + 0.5, vdd_y + 0.5)
+        risers.append(x)
+    layout.rect("met1", risers[0] - 0.5, vdd_y, inverter_x + 0.5, vdd_y + 0.5)
 
     # ports
     layout.label("met1", "VDD", centre, vdd_y + 0.25)
@@ -263,6 +452,7 @@ def draw():
     layout.label("met4", "VGATE", (cdc_top[0] + cdc_top[2]) / 2, (cdc_top[1] + cdc_top[3]) / 2)
     layout.label("met3", "IN", cdc_bottom[0] + 0.1, (cdc_bottom[1] + cdc_bottom[3]) / 2)
     layout.label("met4", "VCAS", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2)
+    layout.label("met2", "STEP_ON", inverter_x + 1.3, TRACKS["STEP_ON"])
     layout.label("met1", "D1", 5.0, top + 0.85, pin=False)
     layout.label("met1", "REF_LOW", mref_drain, top + 0.85, pin=False)
     return layout

@@ -97,7 +97,7 @@ class Row:
 
 
 def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=True, bus_w=0.5,
-            drain_up=True, gate_bars=("top", "bottom"), dummy_to_source=True, loose=()):
+            drain_up=True, gate_bars=("top", "bottom"), dummy_to_source=True, loose=(), breaks=()):
     """A row of fingers on one diffusion, sources on the even strips and drains on the odd ones.
 
     Poly bars above and below the diffusion join the gates, each under a li bus with its contacts. The
@@ -106,7 +106,8 @@ def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=Tr
     unless dummy_to_source is false. Then the outer strips are left in li for the caller to tie to
     the body, because Magic gives a device with both strips on one net the whole net's junction area
     a second time. The strips whose indices are in loose keep their met1 on the diffusion and join
-    no bus, so that the caller can take a second drain or source net from them.
+    no bus, so that the caller can take a second drain or source net from them. The bars are cut
+    before each active gate whose index is in breaks, so that the row can carry two gate nets.
     """
     row = Row()
     w, l = finger_w, length
@@ -151,10 +152,12 @@ def mos_row(layout, kind, x0, y0, finger_w, length, fingers, sd=0.33, dummies=Tr
             b0, b1, c0, c1 = y0 + w + bar_low, y0 + w + bar_high, y0 + w + licon_low, y0 + w + licon_high
         else:
             b0, b1, c0, c1 = y0 - bar_high, y0 - bar_low, y0 - licon_high, y0 - licon_low
-        layout.rect("poly", gx0, b0, gx1, b1)
         layout.rect("npc", gx0 - 0.02, b0 - 0.02, gx1 + 0.02, b1 + 0.02)
-        layout.cuts("licon", gx0 + 0.08, c0, gx1 - 0.08, c1)
-        layout.rect("li", gx0, c0, gx1, c1)
+        for first, last in zip((0,) + tuple(breaks), tuple(breaks) + (len(active_gates),)):
+            sx0, sx1 = active_gates[first][0], active_gates[last - 1][1]
+            layout.rect("poly", sx0, b0, sx1, b1)
+            layout.cuts("licon", sx0 + 0.08, c0, sx1 - 0.08, c1)
+            layout.rect("li", sx0, c0, sx1, c1)
         row.gate_ends.append((gx0, c0, gx1, c1))
 
     # source and drain strips
