@@ -28,15 +28,29 @@ BOLTZMANN = 1.380649e-23
 # leaves out there) and the static controls. VDD is a node of its own, fed through the
 # fixture's bond wire and decoupled by bacwin_decap, and so is VSS, returned to ground
 # through the fixture's LGROUND.
-AC_GROUND = {"vfg", "fast_charge", "bias_on", "clamp_n", "ibias"}
-# The follower's own switch driver holds this net at a rail.
-AC_GROUND_INSIDE = {"fast_charge_b"}
+AC_GROUND = {"vfg", "fast_charge", "bias_on", "clamp_n", "ibias", "step_on"}
+# Nets that a block's own switch driver holds at a rail (the follower's and the low-gain
+# step's inverters). The bench checks that each sits at a rail in every mode.
+AC_GROUND_INSIDE = {"fast_charge_b", "step_on_b"}
+RAIL_TOLERANCE_V = 0.05
+
+# gain modes
+# The low-gain mode has its own run folder and its figures and curve file carry "_low".
+MODES = {
+    "high": {"controls": "benches/controls_on.spice", "folder": "", "suffix": "", "step_on": "vss"},
+    "low": {"controls": "benches/controls_low.spice", "folder": "low", "suffix": "_low", "step_on": "vdd"},
+}
 MODEL_NODES = {"rfin": "rfin", "rfout": "rfout", "in": "in", "src": "src", "out": "out", "ld": "ld",
                "vbias": "vbias", "vgate": "vgate", "vcas": "vcas", "vdd": "vdd", "vdd_wire": "vdd_wire", "vss": "vss"}
 # ngspice names of the top level's nets, instance X1 in the deck
 SPICE_NETS = {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "vss", "fast_charge": "fast_charge",
-              "bias_on": "bias_on", "clamp_n": "clamp_n", "ibias": "ibias"}
+              "bias_on": "bias_on", "clamp_n": "clamp_n", "ibias": "ibias", "step_on": "step_on"}
+# A device makes noise in the model when it carries current or when its channel conducts,
+# as a pass switch does at no current. An off device is left quiet, because its drain noise
+# would have to ride on a gds of a few fS. In .noise the off M2B gives 0.3% of the low-gain
+# mode's added noise at 4.8 GHz, almost all of it from its body resistances.
 NOISE_THRESHOLD_A = 1e-6
+NOISE_THRESHOLD_S = 1e-6
 DEVICE_QUANTITIES = ["gm", "gds", "gmbs", "id", "cdd", "cdg", "cds", "cdb", "cgd", "cgg", "cgs", "cgb",
                      "csd", "csg", "css", "csb", "cbd", "cbg", "cbs", "cbb", "cgso", "cgdo", "cgbo",
                      "capbd", "capbs"]
@@ -153,13 +167,13 @@ def net_names(design):
     return nets
 
 
-def whole_circuit(folder, header, netlist, design, nets):
-    """Operating point and .noise of the whole circuit."""
+def whole_circuit(folder, header, netlist, design, nets, controls):
+    """Operating point and .noise of the whole circuit with the static controls given."""
     voltages = sorted({entry["spice"] for entry in nets.values()} | {"x1.vgate", "x1.vcas", "rfout", "rfin"})
     lines = ["Bacwin model bench: the whole circuit", f".include {header}", f".include {netlist}",
              design.inductor_text, design.top_deck_text(),
              f".include {os.path.abspath('benches/fixture.spice')}",
-             f".include {os.path.abspath('benches/controls_on.spice')}",
+             f".include {os.path.abspath(controls)}",
              "X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin", ".control", "op"]
     names = {}
     for index, net in enumerate(voltages):
@@ -387,20 +401,37 @@ def inductor_elements(design):
     return found
 
 
-def main():
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
-        if not os.environ.get(variable):
-            raise BenchError(f"{variable} is not set")
-    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    os.makedirs(folder, exist_ok=True)
+def held_at_rails(dc, nets, mode):
+    """Every net taken as rail-held sits at VDD or VSS, and STEP_ON at the rail of its mode,
+    in the whole circuit's operating point."""
+    def voltage(net):
+        if net not in dc:
+            raise BenchError(f"the operating point has no {net}")
+        return dc[net]
 
-    design = Design(os.getcwd(), netlist)
-    nets = net_names(design)
-    dc, circuit_nf = whole_circuit(folder, header, netlist, design, nets)
+    rails = {rail: voltage(rail) for rail in ("vdd", "vss")}
+    for (_, net), entry in sorted(nets.items()):
+        if net not in AC_GROUND_INSIDE:
+            continue
+        level = voltage(entry["spice"])
+        if min(abs(level - rail) for rail in rails.values()) > RAIL_TOLERANCE_V:
+            raise BenchError(f"{entry['spice']} is taken as AC ground but sits at {level:.3f} V, at neither rail")
+    rail = MODES[mode]["step_on"]
+    level = voltage("step_on")
+    if abs(level - rails[rail]) > RAIL_TOLERANCE_V:
+        raise BenchError(f"the {mode}-gain mode needs STEP_ON at {rail.upper()}, but it sits at {level:.3f} V")
+
+
+def noisy(values, name):
+    return abs(values[f"{name}.id"]) >= NOISE_THRESHOLD_A or values[f"{name}.gds"] >= NOISE_THRESHOLD_S
+
+
+def model_inputs_of(mode, folder, header, netlist, design, nets, corner, temperature):
+    """The whole circuit, its single devices and its blocks in one gain mode, written as the
+    model's inputs in folder/model. Gives that folder, the circuit's noise figure and notes."""
+    os.makedirs(folder, exist_ok=True)
+    dc, circuit_nf = whole_circuit(folder, header, netlist, design, nets, MODES[mode]["controls"])
+    held_at_rails(dc, nets, mode)
     devices, blocks, capacitors = collect(design, nets, dc)
     name_devices(devices)
     extras = extra_blocks(design, dc)
@@ -427,7 +458,7 @@ def main():
         for quantity in DEVICE_QUANTITIES + ["gd0"]:
             operating_point[f"{name}.{quantity}"] = values[f"{name}.{quantity}"]
         elements.append({"kind": "device", "name": name, "nodes": device["nodes"]})
-        if abs(values[f"{name}.id"]) >= NOISE_THRESHOLD_A:
+        if noisy(values, name):
             for kind in ("sid", "sig"):
                 data = table(os.path.join(folder, f"noise_{name}_{kind}.txt"), [f"{name}_{kind}"])
                 spectra[f"{name}.{kind}"] = data[:, 1]
@@ -447,7 +478,7 @@ def main():
         elements.append({"kind": "capacitor", "name": f"wire{index}", "nodes": nodes, "value": capacitance})
     elements += fixture_elements(design.fixture) + inductor_elements(design)
 
-    title = f"Bacwin noise model inputs at {corner or 'the corner'}, written by model/bench.py"
+    title = f"Bacwin noise model inputs at {corner or 'the corner'} in the {mode}-gain mode, written by model/bench.py"
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
     model_inputs.write_operating_point(os.path.join(model_folder, "operating_point.txt"), operating_point, title)
@@ -460,24 +491,87 @@ def main():
         notes.append("the kit's BSIM4 (tnoimod = 1) has no induced gate noise, so the model takes the gate "
                      "noise that M1's own .noise gives (its body resistance through Cgb), uncorrelated with "
                      "its drain noise")
-    return run_model(model_folder, folder, circuit_nf, design, notes)
+    return model_folder, circuit_nf, notes
 
 
-def run_model(model_folder, folder, circuit_nf, design, notes):
-    model = Model(model_inputs.Inputs(model_folder))
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not os.environ.get(variable):
+            raise BenchError(f"{variable} is not set")
+    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    os.makedirs(folder, exist_ok=True)
+
+    design = Design(os.getcwd(), netlist)
+    nets = net_names(design)
+    models, notes = {}, []
+    for mode, settings in MODES.items():
+        model_folder, circuit_nf, found = model_inputs_of(mode, os.path.join(folder, settings["folder"]), header,
+                                                          netlist, design, nets, corner, temperature)
+        models[mode] = (Model(model_inputs.Inputs(model_folder)), circuit_nf)
+        notes += [note for note in found if note not in notes]
+    return run_model(models, folder, design, notes)
+
+
+def mode_curves(model, circuit_nf):
+    """The model's and .noise's noise figure of the macro, and the noise parameters of the
+    amplifier behind the input network, against frequency."""
+    frequency = model.inputs.frequency
+    if circuit_nf.shape != (len(frequency), 2) or not np.allclose(circuit_nf[:, 0], frequency):
+        raise BenchError("the circuit's noise figure is not on the model's frequencies")
+    amplifier = model.amplifier()
+    zin = amplifier.z[:, 0, 0]
+    return {"frequency": frequency, "nf_model": 10 * np.log10(noise_factor(model.macro())),
+            "nf_spice": circuit_nf[:, 1], "fmin": 10 * np.log10(np.real(amplifier.nfmin)), "rn": amplifier.rn,
+            "yopt": amplifier.y_opt, "fmatch_ideal": 10 * np.log10(np.real(amplifier.nf(np.conj(zin))))}
+
+
+def mode_figures(curves, suffix=""):
+    """The figures that each gain mode prints, at 4 GHz and over the band. The suffix follows
+    the first word of each name (nf_low_model_db)."""
+    arrays = {}
+    for key in ("frequency", "nf_model", "nf_spice", "fmin", "rn", "yopt"):
+        if key not in curves:
+            raise BenchError(f"no {key} curve")
+        arrays[key] = np.asarray(curves[key])
+        if arrays[key].shape != np.shape(curves["frequency"]) or not np.all(np.isfinite(arrays[key])):
+            raise BenchError(f"{key} is not a finite curve on the model's frequencies")
+    frequency = arrays["frequency"]
+    index = nearest(frequency, 4e9)
+    nf_model, nf_spice, yopt = arrays["nf_model"], arrays["nf_spice"], arrays["yopt"]
+    difference = nf_model - nf_spice
+    return {
+        f"nf{suffix}_model_db": nf_model[index], f"nf{suffix}_spice_db": nf_spice[index],
+        f"nf{suffix}_model_minus_spice_db": difference[index],
+        f"nf{suffix}_model_max_db": nf_model.max(), f"nf{suffix}_spice_max_db": nf_spice.max(),
+        f"nf{suffix}_model_minus_spice_max_db": float(np.max(np.abs(difference))),
+        f"fmin{suffix}_4ghz_db": arrays["fmin"][index], f"rn{suffix}_4ghz_ohm": arrays["rn"][index],
+        f"gopt{suffix}_4ghz_ms": 1e3 * yopt[index].real, f"bopt{suffix}_4ghz_ms": 1e3 * yopt[index].imag,
+    }
+
+
+def write_curves(path, curves, title):
+    frequency, yopt = curves["frequency"], curves["yopt"]
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n")
+        handle.write("frequency_ghz nf_model_db nf_spice_db fmin_db rn_ohm gopt_ms bopt_ms fmatch_ideal_db\n")
+        for row in range(len(frequency)):
+            handle.write(f"{frequency[row] / 1e9:.3f} {curves['nf_model'][row]:.4f} {curves['nf_spice'][row]:.4f} "
+                         f"{curves['fmin'][row]:.4f} {curves['rn'][row]:.4f} {1e3 * yopt[row].real:.4f} "
+                         f"{1e3 * yopt[row].imag:.4f} {curves['fmatch_ideal'][row]:.4f}\n")
+
+
+def run_model(models, folder, design, notes):
+    model, circuit_nf = models["high"]
+    high = mode_curves(model, circuit_nf)
+    low = mode_curves(*models["low"])
     frequency = model.inputs.frequency
     index = nearest(frequency, 4e9)
-    nf_spice = circuit_nf[:, 1]
 
-    macro = model.macro()
-    nf_model = 10 * np.log10(noise_factor(macro))
-    amplifier = model.amplifier()
-    fmin = 10 * np.log10(np.real(amplifier.nfmin))
-    rn = amplifier.rn
-    yopt = amplifier.y_opt
-    zin = amplifier.z[:, 0, 0]
-    fmatch_ideal = 10 * np.log10(np.real(amplifier.nf(np.conj(zin))))
-
+    # closed forms and the chi sweep, in the high-gain mode
     coefficients = model.m1_coefficients()
     ls = design.top_parameter("ls")
     # The ground bond carries the input current alone, so the degeneration is Ls, as in
@@ -503,14 +597,9 @@ def run_model(model_folder, folder, circuit_nf, design, notes):
 
     for note in notes:
         print(f"note: {note}")
-    figures = {
-        "nf_model_db": nf_model[index], "nf_spice_db": nf_spice[index],
-        "nf_model_minus_spice_db": nf_model[index] - nf_spice[index],
-        "nf_model_max_db": nf_model.max(), "nf_spice_max_db": nf_spice.max(),
-        "nf_model_minus_spice_max_db": float(np.max(np.abs(nf_model - nf_spice))),
-        "fmin_4ghz_db": fmin[index], "rn_4ghz_ohm": rn[index],
-        "gopt_4ghz_ms": 1e3 * yopt[index].real, "bopt_4ghz_ms": 1e3 * yopt[index].imag,
-        "fmatch_ideal_4ghz_db": fmatch_ideal[index],
+    figures = mode_figures(high)
+    figures.update({
+        "fmatch_ideal_4ghz_db": high["fmatch_ideal"][index],
         "m1_gm_ms": 1e3 * coefficients["gm"], "m1_gd0_ms": 1e3 * coefficients["gd0"],
         "m1_cgs_ff": 1e15 * coefficients["cgs"], "m1_cgd_ff": 1e15 * coefficients["cgd"],
         "m1_ft_ghz": coefficients["omega_t"] / (2 * math.pi * 1e9),
@@ -520,21 +609,19 @@ def run_model(model_folder, folder, circuit_nf, design, notes):
         "fmatch_model_opt_db": best["fmatch_db"], "chi_model_bracketed": bracketed,
 
         "chi_chosen": chi_chosen, "ls_chosen_nh": 1e9 * ls,
-    }
+    })
     if best_matched:
         figures["chi_model_opt_matched"] = best_matched["chi"]
         figures["ls_model_opt_matched_nh"] = 1e9 * best_matched["ls"]
+    figures.update(mode_figures(low, MODES["low"]["suffix"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # curves for the datasheet
     title = "# written by model/bench.py"
-    with open(os.path.join(folder, "model_frequency.txt"), "w") as handle:
-        handle.write(f"{title}: model and .noise against frequency\n")
-        handle.write("frequency_ghz nf_model_db nf_spice_db fmin_db rn_ohm gopt_ms bopt_ms fmatch_ideal_db\n")
-        for row in range(len(frequency)):
-            handle.write(f"{frequency[row] / 1e9:.3f} {nf_model[row]:.4f} {nf_spice[row]:.4f} {fmin[row]:.4f} "
-                         f"{rn[row]:.4f} {1e3 * yopt[row].real:.4f} {1e3 * yopt[row].imag:.4f} {fmatch_ideal[row]:.4f}\n")
+    write_curves(os.path.join(folder, "model_frequency.txt"), high, f"{title}: model and .noise against frequency")
+    write_curves(os.path.join(folder, "model_frequency_low.txt"), low,
+                 f"{title}: model and .noise against frequency in the low-gain mode")
     edges = [nearest(frequency, value) for value in (3.2e9, 4e9, 4.8e9)]
     with open(os.path.join(folder, "model_chi.txt"), "w") as handle:
         handle.write(f"{title}: F_match against chi, input network placed for power match at each chi\n")

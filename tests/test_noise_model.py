@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 
 from model import paper, spice  # noqa: E402
 from model.bacwin import InputNetwork, Model, least, worst_in_band  # noqa: E402
-from model.bench import BenchError, fixture_elements  # noqa: E402
+from model.bench import BenchError, fixture_elements, held_at_rails, mode_curves, mode_figures, net_names, noisy  # noqa: E402
 from model.circuit import BOLTZMANN, ModelError, Netlist, inductor_impedance, noise_factor  # noqa: E402
 from model.inputs import Inputs  # noqa: E402
 
@@ -316,6 +316,165 @@ class InputFiles(unittest.TestCase):
                 Inputs(folder)
         finally:
             shutil.rmtree(folder)
+
+
+class PassSwitch(unittest.TestCase):
+    def test_pass_switch_is_noisy_and_an_off_device_is_not(self):
+        self.assertTrue(noisy({"p.id": 2e-18, "p.gds": 9.4e-3}, "p"))
+        self.assertTrue(noisy({"m.id": -5.6e-3, "m.gds": 4.6e-3}, "m"))
+        self.assertFalse(noisy({"off.id": 2e-12, "off.gds": 2.6e-12}, "off"))
+
+    def test_pass_switch_noise_is_its_channel_resistance(self):
+        # a switch at no current between a and b is 1/gds with 4kT gds: F = 1 + R/50
+        for resistance in (25.0, 100.0):
+            conductance = np.zeros((4, 4))
+            conductance[0, 0] = conductance[2, 2] = 1 / resistance
+            conductance[0, 2] = conductance[2, 0] = -1 / resistance
+            psd = 4 * BOLTZMANN * 290.0 / resistance * np.ones(3)
+            netlist = Netlist(FREQUENCY, 290.0)
+            netlist.device(["b", "0", "a", "0"], conductance, np.zeros((4, 4)), psd, None)
+            np.testing.assert_allclose(noise_factor(netlist.two_port("a", "b")), 1 + resistance / 50.0, rtol=1e-6)
+
+
+class SteeringPair(unittest.TestCase):
+    def test_partition_noise_of_a_common_gate_pair(self):
+        # a and b share the source node, driven from 50 ohm (Gs), and a's drain is the output:
+        # F = 1 + gamma ((Gs + gm_b)^2 / (gm_a Gs) + gm_b / Gs), which is 1 + 14 gamma for 10 and
+        # 30 mS, and 1 + 2 gamma the other way round
+        for gm_a, gm_b, excess in ((10e-3, 30e-3, 14.0), (30e-3, 10e-3, 2.0)):
+            for gamma in (1.0, 2.0):
+                netlist = Netlist(FREQUENCY, 290.0)
+                for drain, gm in (("out", gm_a), ("0", gm_b)):
+                    conductance, capacitance = device_matrices(gm, 1e-7, 0.0)
+                    psd = 4 * BOLTZMANN * 290.0 * gamma * gm * np.ones(3)
+                    netlist.device([drain, "0", "s", "0"], conductance, capacitance, psd, None)
+                np.testing.assert_allclose(noise_factor(netlist.two_port("s", "out")), 1 + gamma * excess, rtol=1e-4)
+
+
+class GainModes(unittest.TestCase):
+    frequency = np.array([3.2e9, 4.0e9, 4.8e9])
+    nf_model = np.array([3.0, 2.5, 3.2])
+    nf_spice = np.array([2.7, 2.6, 3.4])
+
+    def curves(self, order=slice(None), swapped=False):
+        model, spice = (self.nf_spice, self.nf_model) if swapped else (self.nf_model, self.nf_spice)
+        return {"frequency": self.frequency[order], "nf_model": model[order], "nf_spice": spice[order],
+                "fmin": np.array([1.0, 1.2, 1.4])[order], "rn": np.array([40.0, 39.0, 38.0])[order],
+                "yopt": np.array([3e-3 - 7e-3j, 3.4e-3 - 8.1e-3j, 4e-3 - 9e-3j])[order]}
+
+    def test_low_gain_names_and_values(self):
+        figures = mode_figures(self.curves(), "_low")
+        self.assertAlmostEqual(figures["nf_low_model_minus_spice_db"], -0.1, delta=1e-12)
+        self.assertAlmostEqual(figures["nf_low_model_db"], 2.5, delta=1e-12)
+        self.assertAlmostEqual(figures["nf_low_spice_max_db"], 3.4, delta=1e-12)
+        self.assertAlmostEqual(figures["nf_low_model_max_db"], 3.2, delta=1e-12)
+        self.assertAlmostEqual(figures["rn_low_4ghz_ohm"], 39.0, delta=1e-12)
+        self.assertAlmostEqual(figures["fmin_low_4ghz_db"], 1.2, delta=1e-12)
+        self.assertAlmostEqual(figures["gopt_low_4ghz_ms"], 3.4, delta=1e-9)
+        self.assertAlmostEqual(figures["bopt_low_4ghz_ms"], -8.1, delta=1e-9)
+        self.assertEqual(sorted(mode_figures(self.curves())), sorted(name.replace("_low", "") for name in figures))
+
+    def test_greatest_difference_in_both_orders(self):
+        # +0.3 dB at 3.2 GHz outweighs -0.2 dB at 4.8 GHz, whichever way round
+        for order in (slice(None), slice(None, None, -1)):
+            for swapped in (False, True):
+                figures = mode_figures(self.curves(order, swapped), "_low")
+                self.assertAlmostEqual(figures["nf_low_model_minus_spice_max_db"], 0.3, delta=1e-12)
+                self.assertAlmostEqual(figures["nf_low_model_minus_spice_db"], 0.1 if swapped else -0.1, delta=1e-12)
+                self.assertAlmostEqual(figures["nf_low_model_max_db"], 3.4 if swapped else 3.2, delta=1e-12)
+                self.assertAlmostEqual(figures["nf_low_spice_max_db"], 3.2 if swapped else 3.4, delta=1e-12)
+
+    def test_garbled_or_missing_curve_fails(self):
+        curves = self.curves()
+        curves["nf_spice"] = np.array([2.7, np.nan, 3.4])
+        with self.assertRaisesRegex(BenchError, "nf_spice"):
+            mode_figures(curves, "_low")
+        curves = self.curves()
+        curves["rn"] = curves["rn"][:2]
+        with self.assertRaisesRegex(BenchError, "rn"):
+            mode_figures(curves, "_low")
+        curves = self.curves()
+        del curves["yopt"]
+        with self.assertRaisesRegex(BenchError, "yopt"):
+            mode_figures(curves, "_low")
+        curves = self.curves()
+        curves["frequency"] = np.array([3.2e9, 4.4e9, 4.8e9])
+        with self.assertRaisesRegex(ModelError, "4e"):
+            mode_figures(curves, "_low")
+
+    def test_circuit_noise_off_the_model_frequencies_fails(self):
+        model = Model(Inputs(os.path.join(CASES, "valid")))
+        frequency = model.inputs.frequency
+        circuit_nf = np.column_stack([frequency, np.linspace(2.0, 3.0, len(frequency))])
+        np.testing.assert_array_equal(mode_curves(model, circuit_nf)["nf_spice"], circuit_nf[:, 1])
+        for garbled in (circuit_nf[:-1], circuit_nf * [1.01, 1], circuit_nf[:, :1]):
+            with self.assertRaisesRegex(BenchError, "not on the model's frequencies"):
+                mode_curves(model, garbled)
+
+
+class StepNets(unittest.TestCase):
+    core = """.subckt bacwin_core IN OUT VCAS STEP_ON VDD VSS
+XSTN STEP_ON_B STEP_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPK VKEEP STEP_ON VCAS VCAS sky130_fd_pr__pfet_01v8 w=48 l=0.15
+XM2B OUT VKEEP IN VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15
+.ends bacwin_core
+"""
+
+    class Design:
+        def __init__(self, text, top_line):
+            self.cells = spice.subcircuits(text)
+            self.instances = [spice.instance(top_line)]
+
+    def nets(self, top_line="XCORE IN OUT VCAS STEP_ON VDD VSS bacwin_core"):
+        return net_names(self.Design(self.core, top_line))
+
+    def test_step_nets_map_to_ground_and_model_nodes(self):
+        nets = self.nets()
+        self.assertEqual(nets[("core", "step_on")], {"spice": "step_on", "node": "0"})
+        self.assertEqual(nets[("core", "step_on_b")], {"spice": "x1.xcore.step_on_b", "node": "0"})
+        self.assertEqual(nets[("core", "vkeep")], {"spice": "x1.xcore.vkeep", "node": "core.vkeep"})
+        self.assertEqual(nets[("core", "vcas")]["node"], "vcas")
+
+    def test_unknown_top_level_net_fails(self):
+        with self.assertRaisesRegex(BenchError, "gain_low"):
+            self.nets("XCORE IN OUT VCAS GAIN_LOW VDD VSS bacwin_core")
+
+    def test_rails_in_each_mode(self):
+        nets = self.nets()
+        dc = {"vdd": 1.79, "vss": 0.002, "step_on": 0.0, "x1.xcore.step_on_b": 1.79}
+        held_at_rails(dc, nets, "high")
+        with self.assertRaisesRegex(BenchError, "low-gain mode needs STEP_ON at VDD"):
+            held_at_rails(dc, nets, "low")
+        held_at_rails(dict(dc, step_on=1.8, **{"x1.xcore.step_on_b": 0.0}), nets, "low")
+        with self.assertRaisesRegex(BenchError, "high-gain mode needs STEP_ON at VSS"):
+            held_at_rails(dict(dc, step_on=1.8), nets, "high")
+
+    def test_held_net_off_its_rail_or_missing_fails(self):
+        nets = self.nets()
+        dc = {"vdd": 1.79, "vss": 0.002, "step_on": 0.0, "x1.xcore.step_on_b": 0.9}
+        with self.assertRaisesRegex(BenchError, "step_on_b .* at neither rail"):
+            held_at_rails(dc, nets, "high")
+        del dc["x1.xcore.step_on_b"]
+        with self.assertRaisesRegex(BenchError, "no x1.xcore.step_on_b"):
+            held_at_rails(dc, nets, "high")
+        with self.assertRaisesRegex(BenchError, "no step_on"):
+            held_at_rails({"vdd": 1.79, "vss": 0.002, "x1.xcore.step_on_b": 1.79}, nets, "high")
+
+    def test_rail_tolerance_is_50_mv(self):
+        # 40 mV off a rail holds and 60 mV does not, for a held net and for STEP_ON
+        nets = self.nets()
+        dc = {"vdd": 1.79, "vss": 0.002, "step_on": 0.002, "x1.xcore.step_on_b": 1.79}
+        for offset, holds in ((0.04, True), (0.06, False)):
+            cases = [(dict(dc, **{"x1.xcore.step_on_b": 1.79 - offset}), "high", "neither rail"),
+                     (dict(dc, **{"x1.xcore.step_on_b": 0.002 + offset}), "high", "neither rail"),
+                     (dict(dc, step_on=0.002 + offset), "high", "STEP_ON at VSS"),
+                     (dict(dc, step_on=1.79 - offset, **{"x1.xcore.step_on_b": 0.002}), "low", "STEP_ON at VDD")]
+            for levels, mode, message in cases:
+                if holds:
+                    held_at_rails(levels, nets, mode)
+                else:
+                    with self.assertRaisesRegex(BenchError, message):
+                        held_at_rails(levels, nets, mode)
 
 
 if __name__ == "__main__":
