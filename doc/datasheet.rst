@@ -47,6 +47,7 @@ CLK                in        50 MHz clock, may run through power-down
 RST_N              in        Reset, active low, asynchronous, pulses of at least 1 ns
 ENABLE             in        Burst enable, asynchronous to CLK, pulses of at least 1 ns
 CHARGE_CYCLES[3:0] in        Fast-charge length in clock cycles, static, 0 to 15, default tie-off 7
+GAIN_LOW           in        High for the low-gain mode, asynchronous to CLK, may change while on
 READY              out       High when the supply current has settled
 VDD, VSS           supply    1.71 to 1.89 V
 ================== ========= =================================================================

@@ -543,3 +543,65 @@ CI ran 33 minutes after the supply work
     compression and halves that bracket down to 0.5 dB, eight runs at tt
     (168 s), and gives -18.11 dBm against -18.14 dBm from the 16 powers. Both
     pairs are ``signoff sim`` runs at one corner on the extracted blocks.
+
+Low-gain step
+-------------
+
+We make the step by steering, not by shunting the load. In the low-gain mode
+M2B, 68 of the cascode's 80 fingers, turns off and M3 (27 fingers, drain on
+VDD) takes its share of M1's current, so M1, its bias and the input match stay
+as they are and the signal at OUT falls to M2A's share of the current that D1
+feeds. A resistor switched across L_PK would also have lowered the gain, but it
+moves the output's DC level, loads the follower's input with a switch, and
+changes K through the output network, while the steering only changes what
+sits behind M1.
+
+pfet_01v8_lvt refused L = 0.15
+    The first pass switches were low-threshold pfets at the least length. The
+    kit bins pfet_01v8_lvt from L = 0.35 only, so ngspice stopped with no
+    model for the size. The switches are pfet_01v8 at L = 0.15 in wells on
+    VCAS, where the 1.31 V gate drive leaves enough overdrive and the body is
+    clear of the source.
+
+The low-gain mode drew more current
+    With a steering device 40 fingers wider than the chosen 27, D1 rose in the
+    low-gain mode and M1 took 0.10 to 0.13 mA more, so idd_low failed. M3 is
+    now 27 fingers, D1 sits 75 mV lower than in the high-gain mode, M1's
+    current falls a little, and the supply current is 0.14 to 0.19 mA lower
+    in the low-gain mode. The narrower device also makes less partition
+    noise at OUT.
+
+The step was 9.44 dB at ss_hot
+    M2B's and M3's gates were held only through the pass pfets, whose on
+    resistance left both gates moving with D1 at 4 GHz. M2B then carried
+    signal in the low-gain mode and degenerated the cascode in the high-gain
+    mode (1.33 dB less gain and 0.43 dB more noise figure at ss_hot). Each
+    gate now has 2 pF of MIM to VSS, its RF ground in the way XCCAS is M2A's,
+    and the step is 10.6 to 11.0 dB over the corners.
+
+The low-gain noise figure was 10.3 dB
+    In the low-gain mode the output noise is dominated by the partition of
+    D1's current between M2A and M3 (47% at 4.8 GHz, ss_hot), then the
+    follower's current sink (23%). The wider steering device made it 10.31 dB
+    at ss_hot. With 27 fingers it is 9.63 dB, inside the 10 dB row.
+
+The gain switch bench took 21 minutes
+    The first gain-switch bench woke the macro, ran the tone for 200 ns, and
+    switched twice 400 ns apart, all at the function bench's tone step, 1276
+    CPU seconds at tt. The bench now switches 20 ns into the tone and switches
+    back 80 ns later, which the 48 ns settling leaves room for.
+
+The low-gain compression search stopped at -10 dBm
+    The compression search started at -26 dBm and stepped up to -10 dBm,
+    which the low-gain mode had not reached at 1 dB of compression. The
+    low-gain search runs from -18 to +2 dBm.
+
+A short GAIN_LOW pulse left the clock gated off
+    The sequencer's clock gate first opened on ``GAIN_LOW ^ gain_second``,
+    the input against the second synchroniser flop. A pulse shorter than a
+    clock period could be caught by the first flop and end before the next
+    edge, which closed the gate with the two flops disagreeing, so the second
+    flop never took the pulse and the first held it (366 failures in the
+    testbench). The gate now opens on
+    ``(GAIN_LOW ^ gain_first) | (gain_first ^ gain_second)``, so it stays open
+    until the change has passed both flops.

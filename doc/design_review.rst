@@ -818,6 +818,99 @@ loop (no peaking from 0.1 MHz, 10.6 to 14.1 MHz of bandwidth set by R_ISO),
 the power-down current, the noise figure (0.02 to 0.04 dB higher at 4 GHz, from
 M1's slightly lower current), the least gain, K and the input compression point.
 
+The low-gain step
+-----------------
+
+The step steers M2B's share of the cascode current into M3, a second cascode
+device with its drain on VDD (design notes). Before the circuit was settled,
+the proposal was hunted on a copy with the extracted core, its M2 re-gated
+by hand, and the new devices as schematic: the step, gain, S11 and noise
+figure in both modes at the five corners, K and delta in both modes with
+both ground references, the OUT and D1 operating points and the follower in
+the low-gain mode, the supply current, the low-gain compression point, the
+mode change in transient with the channel charge of the switches on VCAS and
+D1, and the sequencer's GAIN_LOW path in its testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - blocking
+     - The pass switches as pfet_01v8_lvt at L = 0.15 had no model. The kit
+       bins that device from L = 0.35 only.
+     - pfet_01v8 at L = 0.15, each in a well on VCAS.
+     - every bench of the low-gain mode runs; LVS of bacwin_core
+   * - T2
+     - blocking
+     - With a steering device 40 fingers wider than the chosen one, the
+       low-gain mode drew 0.10 to 0.13 mA more than the high-gain mode.
+     - M3 of 27 fingers, so D1 sits 75 mV lower in the low-gain mode and M1's
+       current falls a little.
+     - idd_low row (tt); the low_gain bench prints the difference at every
+       corner
+   * - T3
+     - blocking
+     - With M2B's and M3's gates held only through the pass pfets, the step
+       was 9.44 dB at ss_hot.
+     - 2 pF of MIM from each switched gate to VSS.
+     - gain_step row at every corner; core_step row of bacwin_core with the
+       wrong-phase fault
+   * - T4
+     - blocking
+     - The wider steering device gave a low-gain noise figure of 10.31 dB at
+       ss_hot, most of it the partition noise of D1's current between M2A
+       and the steering device.
+     - The narrower M3 (9.63 dB at ss_hot).
+     - nf_low row at every corner; model_nf_low row
+   * - T5
+     - moderate
+     - Without the gate caps the high-gain mode lost 1.33 dB of gain and
+       gained 0.43 dB of noise figure at ss_hot, because M2B's gate moved
+       with D1.
+     - The caps of T3. The high-gain mode now costs 0.03 dB of gain and
+       0.05 dB of noise figure at ss_hot against the macro without the step.
+     - gain and nf rows at every corner
+   * - T6
+     - blocking for CI time
+     - The first gain-switch bench took 1276 CPU seconds at tt.
+     - Shorter timeline: the switch 20 ns into the tone and back 80 ns
+       later.
+     - gain_switch row; the CI wall time
+   * - T7
+     - minor
+     - The compression search ended at -10 dBm, short of the low-gain mode's
+       compression point.
+     - The low-gain search runs to +2 dBm.
+     - ip1db_low row
+   * - T8
+     - moderate
+     - A GAIN_LOW pulse shorter than a clock period closed the sequencer's
+       clock gate with its two synchroniser flops disagreeing (366 failures
+       in the testbench).
+     - The gate opens on either flop differing from its input.
+     - sequencer testbench (seq_bench row)
+
+Seen and left as they are: without the caps, the switches' channel charge
+pulled VCAS down by 0.16 V for a few nanoseconds at each edge; with the caps
+the dip is smaller than the ripple of the tone. At each mode change D1 dips
+while both steering gates are partly off, for about the 1 ns that the
+pull-downs take. The follower's gate is kicked 0.6 V above VDD for 3 ns by
+the step in OUT's DC level. The mode change keeps READY high and the tone's
+gain settles within 1 dB in about 48 ns (gain_switch).
+
+Checked and found sound in the same runs: least K in the low-gain mode 1.33
+with port 2 on the bench ground and 12 or more with 0.3 nH of ground and port
+2 on VSS, S11 in the low-gain mode -11.6 dB or lower, gain in the low-gain
+mode 4.07 dB or more, the wake in the low-gain mode (180.9 to 190.2 ns), the
+power-down current (STEP_ON is held low in power-down), and the whole circuit woken in the low-gain mode (5.2 to 5.9
+dB of 4 GHz gain).
+
 Limits of the project's own checks
 ----------------------------------
 
