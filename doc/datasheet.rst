@@ -31,7 +31,7 @@ wires.
         |  VSS                 |   M_REF (24 fingers) beside M1
    bacwin_esd (pad junctions)
  IBIAS -- bacwin_bias (pre-mirror x12) -- VBIAS, VGATE, VCAS, VFG <-- BIAS_ON, FAST_CHARGE, CLAMP_N <-- bacwin_seq
-                                                                 CLK, RST_N, ENABLE, CHARGE_CYCLES -> READY
+                                                          CLK, RST_N, ENABLE, CHARGE_CYCLES, GAIN_LOW -> READY, STEP_ON
  VDD --(bond wire, outside)-- VDD pin -- bacwin_decap (45 pF behind 3.2 ohm) -- VSS pin --(ground bond, outside)
 
 Pins

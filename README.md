@@ -25,7 +25,7 @@ macro's VSS through 0.1 nH, as a package's bond wires would.
         |  VSS                 |   M_REF (24 fingers) beside M1
    bacwin_esd (pad junctions)
  IBIAS -- bacwin_bias (pre-mirror x12) -- VBIAS, VGATE, VCAS, VFG <-- BIAS_ON, FAST_CHARGE, CLAMP_N <-- bacwin_seq
-                                                                 CLK, RST_N, ENABLE, CHARGE_CYCLES -> READY
+                                                          CLK, RST_N, ENABLE, CHARGE_CYCLES, GAIN_LOW -> READY, STEP_ON
  VDD --(1 nH, 0.1 ohm bond wire, outside)-- VDD pin -- bacwin_decap (45 pF behind 3.2 ohm) -- VSS pin --(0.1 nH, outside)-- ground
 ```
 
@@ -348,6 +348,7 @@ configurations in the `make test` run above.
 | RST_N | in | Reset, active low, asynchronous, pulses of at least 1 ns |
 | ENABLE | in | Burst enable, asynchronous to CLK, high and low pulses of at least 1 ns |
 | CHARGE_CYCLES[3:0] | in | Fast-charge length, static, 0 to 15, default tie-off 7; READY follows ENABLE by 2 + CHARGE_CYCLES clock edges |
+| GAIN_LOW | in | High for the low-gain mode, about 11 dB less gain; asynchronous to CLK, may change while on, READY stays high |
 | READY | out | Bias settled |
 | VDD, VSS | supply | 1.71 to 1.89 V, VDD through a bond wire of 1 nH and 0.1 ohm and VSS through 0.1 nH in every bench |
 
