@@ -72,15 +72,14 @@ while runs < 16
     end
   end
 end
-let p_dbm = p_run[0,runs-1]
-let gain_db = gain_run[0,runs-1]
-print p_dbm gain_db
-
 * the search's points for the datasheet
+* A let of a name that const holds writes into const, so the new plot takes
+* its vectors straight from the run lists.
 setplot new
-let power_dbm = const.p_dbm
+let power_dbm = p_run[0,runs-1]
 setscale power_dbm
-let gain_db = const.gain_db
+let gain_db = gain_run[0,runs-1]
+print power_dbm gain_db
 set wr_singlescale
 set wr_vecnames
 wrdata compression_points.txt gain_db

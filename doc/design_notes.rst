@@ -596,6 +596,13 @@ The low-gain compression search stopped at -10 dBm
     which the low-gain mode had not reached at 1 dB of compression. The
     low-gain search runs from -18 to +2 dBm.
 
+The compression points were not written
+    The shared compression search first copied its points into a new plot
+    with ``let gain_db = const.gain_db``. A ``let`` of a name that the const
+    plot already holds writes into const, so the new plot got no gain vector
+    and ``wrdata`` stopped with "Option 'singlescale' not possible". The new
+    plot now takes both vectors straight from the search's run lists.
+
 A short GAIN_LOW pulse left the clock gated off
     The sequencer's clock gate first opened on ``GAIN_LOW ^ gain_second``,
     the input against the second synchroniser flop. A pulse shorter than a
