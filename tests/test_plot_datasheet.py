@@ -150,3 +150,40 @@ class ChargeCount(unittest.TestCase):
                 plot_datasheet.write_charge(folder, os.path.join(folder, "out.rst"))
         finally:
             shutil.rmtree(folder)
+
+
+class LowGainPlot(unittest.TestCase):
+    def setUp(self):
+        self.run = tempfile.mkdtemp()
+        self.output = os.path.join(self.run, "low.png")
+        curve = "frequency gain_db s11_db\n3.2e9 {gain} -12\n4.0e9 {gain} -14\n4.8e9 {gain} -11\n"
+        for corner in plot_datasheet.CORNERS:
+            self.write("ac", corner, "ac_curves.txt", curve.format(gain=16.5))
+            self.write("low_gain", corner, "low_curves.txt", curve.format(gain=5.5))
+        points = "power_dbm gain_db\n-40 7.0\n-10 6.1\n-6 4.4\n-8 5.4\n"
+        self.write("compression", "tt", "compression_points.txt", points)
+        self.write("compression_low", "tt", "compression_points.txt", points)
+        self.write("gain_switch", "tt", "gain_switch_curve.txt", "time gain_db\n2.1e-7 17.7\n2.6e-7 7.1\n3.4e-7 17.8\n")
+
+    def tearDown(self):
+        shutil.rmtree(self.run)
+
+    def write(self, bench, corner, name, text):
+        folder = plot_datasheet.run_folder(self.run, bench, corner)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+
+    def test_writes_the_plot(self):
+        plot_datasheet.plot_low_gain(self.run, self.output)
+        self.assertGreater(os.path.getsize(self.output), 1000)
+
+    def test_missing_column_and_file_fail(self):
+        self.write("low_gain", "ss_hot", "low_curves.txt", "frequency s11_db\n3.2e9 -12\n4.0e9 -14\n4.8e9 -11\n")
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.plot_low_gain(self.run, self.output)
+        self.tearDown()
+        self.setUp()
+        os.unlink(os.path.join(plot_datasheet.run_folder(self.run, "gain_switch", "tt"), "gain_switch_curve.txt"))
+        with self.assertRaises(plot_datasheet.DataError):
+            plot_datasheet.plot_low_gain(self.run, self.output)
