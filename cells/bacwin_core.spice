@@ -19,20 +19,21 @@ XM1 D1 VGATE SRC VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=49.5
 * cascode
 * M2 80 x 2.5 um at 27 uA/um (gm/ID table nfet L=0.15: 31 uA/um, gm/ID 9.0), two thirds of M1. A third of M1 left the
 * cascode node swinging at twice the gate, so Cgd Miller and gds of M1 cost 1 dB; drains shared in pairs.
-* It is one row of 80 fingers on two gates: M2A, the first 12, always on VCAS, and M2B, the other 68,
+* It is one row of 80 fingers on two gates: M2A, the first 14, always on VCAS, and M2B, the other 66,
 * on VKEEP, which the low-gain step pulls to VSS.
 * Junctions as drawn: one row of 80 on 0.33 um strips, the outer source strips shared with the dummies.
-XM2A OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.95 as=4.95 pd=33.96 ps=33.96
-XM2B OUT VKEEP D1 VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=68 ad=28.05 as=28.05 pd=192.44 ps=192.44
+XM2A OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=14 ad=5.775 as=5.775 pd=39.62 ps=39.62
+XM2B OUT VKEEP D1 VSS sky130_fd_pr__nfet_01v8 w=165 l=0.15 nf=66 ad=27.225 as=27.225 pd=186.78 ps=186.78
 
 * low-gain step
 * In the low-gain mode M3 takes the cascode current that M2B gave up and returns it to VDD, so
-* M1's current and the match stay. The signal at OUT falls to M2A's share, about 12 of the 39
-* fingers that D1 then feeds (10.6 to 11.0 dB in band over the corners). The split is narrower than
-* M2 so that D1 sits 75 mV lower and M1's current falls a little rather than rises, and the narrower
-* pair makes less partition noise; 40 fingers wider gave 0.4 dB more noise figure at the same step.
-* Junctions as drawn: rows of 14 and 13 beside M2 on 0.33 um strips, no dummies, VDD on the outer strips.
-XM3 VDD VSTEER D1 VSS sky130_fd_pr__nfet_01v8 w=67.5 l=0.15 nf=27 ad=12.375 as=11.55 pd=84.9 ps=79.24
+* M1's current and the match stay. The signal at OUT falls to M2A's share, about 14 of the 47
+* fingers that D1 then feeds. The pair is narrower than M2 so that D1 sits lower and M1's current
+* falls a little rather than rises, and a narrow pair makes less partition noise. It is as wide as
+* the low-gain compression point asks: with 12 and 27 fingers D1 swung 0.18 V at -10 dBm and the
+* mode compressed by 1 dB at -10.06 dBm (extracted, tt).
+* Junctions as drawn: rows of 17 and 16 beside M2 on 0.33 um strips, no dummies, VDD on the outer strips.
+XM3 VDD VSTEER D1 VSS sky130_fd_pr__nfet_01v8 w=82.5 l=0.15 nf=33 ad=14.85 as=14.025 pd=101.88 ps=96.22
 
 * step switches
 * Each switched gate is an inverter whose pfet sits on VCAS, so its high level is VCAS. The 2 pF on

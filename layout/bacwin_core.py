@@ -10,8 +10,8 @@ REF_DUMMIES = 16  # on each side of M_REF, so that its stress matches that of M1
 REF_FINGERS = 24
 REPLICA_FINGERS = 16
 RL_PITCH = 2.0
-M2A_FINGERS = 12
-M3_FINGERS = (14, 13)  # left and right of M2
+M2A_FINGERS = 14
+M3_FINGERS = (17, 16)  # left and right of M2
 SWITCH_STRIP = 0.29
 
 # step switches, right of the ring: the n fingers hang from SWITCH_N_TOP, the pass pfets stand on
