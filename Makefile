@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 SIZING := build/sizing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gain_switch compression compression_low wake function function_low wake_count stability stability_weak_ground stability_low stability_low_weak_ground low_gain noise off esd ac
+BENCHES := gain_switch gain_switch_up compression compression_low wake function function_low wake_count stability stability_weak_ground stability_low stability_low_weak_ground low_gain noise off esd ac
 # one ngspice thread a run, as many runs at once as the machine has cores
 JOBS ?= $(shell nproc)
 LAYOUT_CELLS := bacwin_esd bacwin_core bacwin_follower bacwin_decap bacwin_bias

@@ -55,8 +55,10 @@ TABLE_ROWS = [
     ("stability_delta_low_weak_ground", "Low-gain Rollett delta, 0.3 nH ground, port 2 on VSS (own row)", "extracted"),
     ("ip1db_low", "Low-gain input 1 dB compression, tt (dBm, own row)", "extracted"),
     ("idd_low", "Low-gain less high-gain supply current, tt (mA, own row)", "extracted"),
-    ("gain_switch", "GAIN_LOW edge to gain within 1 dB, tt (ns, own row)", "extracted"),
-    ("gain_switch_ready", "Least READY through both mode changes, tt (V, own row)", "extracted"),
+    ("gain_switch", "GAIN_LOW rising to low gain within 1 dB, tt (ns, own row)", "extracted"),
+    ("gain_switch_up", "GAIN_LOW falling to high gain within 1 dB, tt (ns, own row)", "extracted"),
+    ("gain_switch_ready", "Least READY through the change to low gain, tt (V, own row)", "extracted"),
+    ("gain_switch_up_ready", "Least READY through the change to high gain, tt (V, own row)", "extracted"),
     ("function_low", "Whole circuit woken in the low-gain mode, 4 GHz gain (dB, own row)", "extracted"),
     ("model_nf_low", "Low-gain model NF less .noise NF at 4 GHz (dB, own row)", "model and extracted"),
     ("seq_bench", "Sequencer testbench failures", "RTL"),
@@ -93,8 +95,8 @@ FIGURE_ROWS = [
     ("low_gain", "gain_low_4ghz_db", "Low-gain gain at 4 GHz (dB)"),
     ("low_gain", "nf_low_4ghz_db", "Low-gain noise figure at 4 GHz (dB)"),
     ("low_gain", "out_low_dc_v", "OUT in the low-gain mode (V)"),
-    ("model", "nf_low_model_db", "Model low-gain noise figure at 4 GHz (dB)"),
-    ("model", "nf_low_spice_db", ".noise low-gain noise figure at 4 GHz (dB)"),
+    ("model_low", "nf_low_model_db", "Model low-gain noise figure at 4 GHz (dB)"),
+    ("model_low", "nf_low_spice_db", ".noise low-gain noise figure at 4 GHz (dB)"),
     ("model", "chi_model_opt", "chi at the model's least worst in-band F_match"),
     ("model", "ls_model_opt_nh", "Ls at the model's least worst in-band F_match (nH)"),
 ]
@@ -316,12 +318,15 @@ def plot_low_gain(signoff, output):
     axes[1][0].set_ylabel("Gain (dB)")
     axes[1][0].legend(fontsize=8)
 
-    switch = read_curve(os.path.join(run_folder(signoff, "gain_switch", "tt"), "gain_switch_curve.txt"))
-    for column in ("time", "gain_db"):
-        if column not in switch:
-            raise DataError(f"gain_switch tt: no column {column}")
-    axes[1][1].plot([value * 1e9 for value in switch["time"]], switch["gain_db"], color="black")
-    axes[1][1].set_xlabel("Time (ns), tt; GAIN_LOW rises at 221 ns and falls at 301 ns")
+    for bench, style, label in (("gain_switch", "-", "GAIN_LOW rises"), ("gain_switch_up", "--", "GAIN_LOW falls")):
+        switch = read_curve(os.path.join(run_folder(signoff, bench, "tt"), "gain_switch_curve.txt"))
+        for column in ("time", "gain_db"):
+            if column not in switch:
+                raise DataError(f"{bench} tt: no column {column}")
+        axes[1][1].plot([value * 1e9 for value in switch["time"]], switch["gain_db"], style, color="black",
+                        label=label)
+    axes[1][1].set_xlabel("Time (ns), tt; GAIN_LOW's edge at 221 ns")
+    axes[1][1].legend(fontsize=8)
     axes[1][1].set_ylabel("4 GHz gain in 1 ns windows (dB)")
     for axis in axes.flat:
         axis.grid(True, alpha=0.3)

@@ -1,6 +1,6 @@
 # Noise model: the model bench
 
-.PHONY: model-bench
+.PHONY: model-bench model-bench-low
 
 # signoff runs this once a corner with SIGNOFF_* set, outside any make that set PYTHON,
 # so the project's own environment is taken when it exists
@@ -8,4 +8,7 @@ MODEL_PYTHON := $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(P
 
 # one core: numpy's BLAS would otherwise take every core it finds
 model-bench:
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 $(MODEL_PYTHON) -m model.bench
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 $(MODEL_PYTHON) -m model.bench high
+
+model-bench-low:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 $(MODEL_PYTHON) -m model.bench low

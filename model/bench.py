@@ -494,7 +494,7 @@ def model_inputs_of(mode, folder, header, netlist, design, nets, corner, tempera
     return model_folder, circuit_nf, notes
 
 
-def main():
+def main(argv):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         if not os.environ.get(variable):
             raise BenchError(f"{variable} is not set")
@@ -505,15 +505,19 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     os.makedirs(folder, exist_ok=True)
 
+    # One gain mode a run, so that signoff runs the two side by side and a fault aimed at
+    # the high-gain row does not pay for the low-gain mode.
+    mode = argv[0] if argv else "high"
+    if len(argv) > 1 or mode not in MODES:
+        raise BenchError(f"the bench takes one gain mode, {' or '.join(MODES)}, not {' '.join(argv)}")
     design = Design(os.getcwd(), netlist)
     nets = net_names(design)
-    models, notes = {}, []
-    for mode, settings in MODES.items():
-        model_folder, circuit_nf, found = model_inputs_of(mode, os.path.join(folder, settings["folder"]), header,
-                                                          netlist, design, nets, corner, temperature)
-        models[mode] = (Model(model_inputs.Inputs(model_folder)), circuit_nf)
-        notes += [note for note in found if note not in notes]
-    return run_model(models, folder, design, notes)
+    model_folder, circuit_nf, notes = model_inputs_of(mode, os.path.join(folder, MODES[mode]["folder"]), header,
+                                                      netlist, design, nets, corner, temperature)
+    model = Model(model_inputs.Inputs(model_folder))
+    if mode == "low":
+        return run_low(model, circuit_nf, folder, notes)
+    return run_model(model, circuit_nf, folder, design, notes)
 
 
 def mode_curves(model, circuit_nf):
@@ -564,10 +568,19 @@ def write_curves(path, curves, title):
                          f"{1e3 * yopt[row].imag:.4f} {curves['fmatch_ideal'][row]:.4f}\n")
 
 
-def run_model(models, folder, design, notes):
-    model, circuit_nf = models["high"]
+def run_low(model, circuit_nf, folder, notes):
+    low = mode_curves(model, circuit_nf)
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in mode_figures(low, MODES["low"]["suffix"]).items():
+        print(f"{name} = {value:.6g}")
+    write_curves(os.path.join(folder, "model_frequency_low.txt"), low,
+                 "# written by model/bench.py: model and .noise against frequency in the low-gain mode")
+    return 0
+
+
+def run_model(model, circuit_nf, folder, design, notes):
     high = mode_curves(model, circuit_nf)
-    low = mode_curves(*models["low"])
     frequency = model.inputs.frequency
     index = nearest(frequency, 4e9)
 
@@ -613,15 +626,12 @@ def run_model(models, folder, design, notes):
     if best_matched:
         figures["chi_model_opt_matched"] = best_matched["chi"]
         figures["ls_model_opt_matched_nh"] = 1e9 * best_matched["ls"]
-    figures.update(mode_figures(low, MODES["low"]["suffix"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # curves for the datasheet
     title = "# written by model/bench.py"
     write_curves(os.path.join(folder, "model_frequency.txt"), high, f"{title}: model and .noise against frequency")
-    write_curves(os.path.join(folder, "model_frequency_low.txt"), low,
-                 f"{title}: model and .noise against frequency in the low-gain mode")
     edges = [nearest(frequency, value) for value in (3.2e9, 4e9, 4.8e9)]
     with open(os.path.join(folder, "model_chi.txt"), "w") as handle:
         handle.write(f"{title}: F_match against chi, input network placed for power match at each chi\n")
@@ -636,7 +646,7 @@ def run_model(models, folder, design, notes):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, ModelError, OSError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

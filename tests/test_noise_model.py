@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 
 from model import paper, spice  # noqa: E402
 from model.bacwin import InputNetwork, Model, least, worst_in_band  # noqa: E402
-from model.bench import BenchError, fixture_elements, held_at_rails, mode_curves, mode_figures, net_names, noisy  # noqa: E402
+from model.bench import BenchError, fixture_elements, held_at_rails, main, mode_curves, mode_figures, net_names, noisy  # noqa: E402
 from model.circuit import BOLTZMANN, ModelError, Netlist, inductor_impedance, noise_factor  # noqa: E402
 from model.inputs import Inputs  # noqa: E402
 
@@ -410,6 +410,26 @@ class GainModes(unittest.TestCase):
         for garbled in (circuit_nf[:-1], circuit_nf * [1.01, 1], circuit_nf[:, :1]):
             with self.assertRaisesRegex(BenchError, "not on the model's frequencies"):
                 mode_curves(model, garbled)
+
+
+class BenchModes(unittest.TestCase):
+    def test_unknown_or_second_mode_fails(self):
+        folder = tempfile.mkdtemp()
+        settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": folder,
+                    "SIGNOFF_TEMP": "27"}
+        saved = {name: os.environ.get(name) for name in settings}
+        os.environ.update(settings)
+        try:
+            for argv in (["medium"], ["high", "low"], ["HIGH"]):
+                with self.assertRaises(BenchError):
+                    main(argv)
+        finally:
+            for name, value in saved.items():
+                if value is None:
+                    os.environ.pop(name, None)
+                else:
+                    os.environ[name] = value
+            shutil.rmtree(folder)
 
 
 class StepNets(unittest.TestCase):

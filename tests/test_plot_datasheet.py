@@ -163,7 +163,8 @@ class LowGainPlot(unittest.TestCase):
         points = "power_dbm gain_db\n-40 7.0\n-10 6.1\n-6 4.4\n-8 5.4\n"
         self.write("compression", "tt", "compression_points.txt", points)
         self.write("compression_low", "tt", "compression_points.txt", points)
-        self.write("gain_switch", "tt", "gain_switch_curve.txt", "time gain_db\n2.1e-7 17.7\n2.6e-7 7.1\n3.4e-7 17.8\n")
+        self.write("gain_switch", "tt", "gain_switch_curve.txt", "time gain_db\n2.1e-7 17.7\n2.3e-7 12.1\n2.6e-7 7.1\n")
+        self.write("gain_switch_up", "tt", "gain_switch_curve.txt", "time gain_db\n2.1e-7 7.1\n2.3e-7 12.4\n2.6e-7 17.8\n")
 
     def tearDown(self):
         shutil.rmtree(self.run)
@@ -184,6 +185,6 @@ class LowGainPlot(unittest.TestCase):
             plot_datasheet.plot_low_gain(self.run, self.output)
         self.tearDown()
         self.setUp()
-        os.unlink(os.path.join(plot_datasheet.run_folder(self.run, "gain_switch", "tt"), "gain_switch_curve.txt"))
+        os.unlink(os.path.join(plot_datasheet.run_folder(self.run, "gain_switch_up", "tt"), "gain_switch_curve.txt"))
         with self.assertRaises(plot_datasheet.DataError):
             plot_datasheet.plot_low_gain(self.run, self.output)
