@@ -16,12 +16,13 @@ RFC fc_src fast_charge 50
 VCLN cln_src 0 {vdd}
 RCLN cln_src clamp_n 50
 
-* ENABLE rises just after the CLK edge at 10 ns, so READY comes at 190 ns. The tone
-* starts at 210.5 ns. GAIN_LOW rises at 221 ns, while CLK is low, so its first
-* synchroniser edge comes 9 ns later and STEP_ON moves one period after that.
-* -30 dBm available from 50 ohm is an EMF of 20 mV peak.
-.param t_enable=10.5n charge_cycles=7 emf_amp=0.02 f_tone=4e9 t_tone=210.5n
-.param gain_low_start=0 t_gain_first=221n t_gain_second=1
+* With the bias held on, CHARGE_CYCLES of 0 lets READY rise at the second CLK
+* edge after ENABLE, at 50 ns. GAIN_LOW rises at 70.6 ns, just after the CLK edge
+* at 70 ns, which is the slowest phase: its first synchroniser edge comes at 90 ns
+* and STEP_ON rises at 110 ns. The tone starts at 100.5 ns. -30 dBm available from
+* 50 ohm is an EMF of 20 mV peak.
+.param t_enable=10.5n charge_cycles=0 emf_amp=0.02 f_tone=4e9 t_tone=100.5n
+.param gain_low_start=0 t_gain_first=70.6n t_gain_second=1
 .csparam emf_peak={emf_amp} edge_at={t_gain_first}
 
 X1 rfin rfout ibias bias_on fast_charge clamp_n step_on vdd vss bacwin

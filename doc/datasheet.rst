@@ -217,6 +217,38 @@ VCAS). The pre-mirror sources 12 times IBIAS into the core's reference, so M1
 carries 56.0 times IBIAS (54.5 at ss_cold to 57.4 at ff_hot), and the supply
 current counts the pre-mirror's 1.3 mA.
 
+Low-gain mode
+-------------
+
+GAIN_LOW high lowers the gain by about 11 dB for strong signals. The
+sequencer synchronises GAIN_LOW to CLK with two flops of its own and drives
+STEP_ON, which turns M2B (66 of the cascode's 80 fingers) off and a second
+cascode device, M3 (33 fingers, drain on VDD), on. M3 takes M2B's share of
+M1's current, so M1, the input match and the supply current stay as they are,
+and the signal at OUT falls to M2A's share. GAIN_LOW may change at any time
+while the macro is on: READY stays high, and the gain moves to its new value
+within the switching time below. In power-down STEP_ON is held low, so the
+power-down current does not depend on GAIN_LOW. ENABLE with GAIN_LOW high
+wakes the macro straight into the low-gain mode.
+
+The low-gain rows are the project's own and are in the table above: the step
+(high-gain less low-gain gain at each frequency, least in band) of at least
+10 dB, the low-gain gain of at least 0 dB, S11 of at most -7 dB and a noise
+figure of at most 10 dB in the low-gain mode, K above 1 and delta below 1 in
+both ground cases, the low-gain input compression point of at least -10 dBm
+at tt, a supply current that does not grow in the low-gain mode (tt), the
+switching time of at most 100 ns in each direction with READY high (tt), and
+the whole circuit woken in the low-gain mode (tt and ss_hot, the corner of
+least low-gain gain). The step costs the high-gain mode little, because M2B's
+and M3's gates each have 2 pF of RF ground.
+
+Gain and S11 in both modes at every corner, the 4 GHz gain against input
+power in both modes at tt, and the 4 GHz gain in 1 ns windows through a mode
+change in each direction at tt (GAIN_LOW's edge at the slowest clock phase,
+0.6 ns after a CLK edge):
+
+.. image:: datasheet_low_gain.png
+
 Curves
 ------
 
@@ -320,7 +352,9 @@ the inverted gate of the fast-charge switch across R_ISO, made in the bias
 block's schematic and layout together (the model row), one ESD pfet's gate
 tied to VSS in the pair's schematic and layout together (the power-down
 operating point, idd_off_static), a missing via3 on the DC block's top plate
-(LVS of the core), and an off-by-one in the sequencer's count (its testbench).
+(LVS of the core), the low-gain step's steer pair driven from the wrong phase
+of STEP_ON in the core's schematic and layout together (the core's step row),
+and an off-by-one in the sequencer's count (its testbench).
 Both stretch rows, a noise figure of at most 4.0 dB at tt (2.89 dB) and an
 input 1 dB compression point of at least -20 dBm at tt (-18.38 dBm), are met,
 and they gate nothing. ``signoff/pending``, which CI prints, holds no item.

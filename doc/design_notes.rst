@@ -548,7 +548,7 @@ Low-gain step
 -------------
 
 We make the step by steering, not by shunting the load. In the low-gain mode
-M2B, 68 of the cascode's 80 fingers, turns off and M3 (27 fingers, drain on
+M2B, 66 of the cascode's 80 fingers, turns off and M3 (33 fingers, drain on
 VDD) takes its share of M1's current, so M1, its bias and the input match stay
 as they are and the signal at OUT falls to M2A's share of the current that D1
 feeds. A resistor switched across L_PK would also have lowered the gain, but it
@@ -564,12 +564,12 @@ pfet_01v8_lvt refused L = 0.15
     clear of the source.
 
 The low-gain mode drew more current
-    With a steering device 40 fingers wider than the chosen 27, D1 rose in the
-    low-gain mode and M1 took 0.10 to 0.13 mA more, so idd_low failed. M3 is
-    now 27 fingers, D1 sits 75 mV lower than in the high-gain mode, M1's
-    current falls a little, and the supply current is 0.14 to 0.19 mA lower
-    in the low-gain mode. The narrower device also makes less partition
-    noise at OUT.
+    With a steering device 40 fingers wider than the 27 first chosen, D1 rose
+    in the low-gain mode and M1 took 0.10 to 0.13 mA more, so idd_low failed.
+    A narrower pair leaves D1 lower than in the high-gain mode, so M1's
+    current falls a little. With M2A at 14 and M3 at 33 fingers the supply
+    current is 0.06 to 0.10 mA lower in the low-gain mode. The narrower pair
+    also makes less partition noise at OUT.
 
 The step was 9.44 dB at ss_hot
     M2B's and M3's gates were held only through the pass pfets, whose on
@@ -582,14 +582,34 @@ The step was 9.44 dB at ss_hot
 The low-gain noise figure was 10.3 dB
     In the low-gain mode the output noise is dominated by the partition of
     D1's current between M2A and M3 (47% at 4.8 GHz, ss_hot), then the
-    follower's current sink (23%). The wider steering device made it 10.31 dB
-    at ss_hot. With 27 fingers it is 9.63 dB, inside the 10 dB row.
+    follower's current sink (23%). The steering device 40 fingers wider
+    made it 10.31 dB at ss_hot, and 27 fingers 9.63 dB. The 33 fingers that the
+    compression point asks for give 9.67 dB.
+
+The low-gain mode compressed at -10.06 dBm
+    With M2A at 12 and M3 at 27 fingers, D1 saw only 39 fingers of cascode in
+    the low-gain mode and swung 0.18 V peak at -10 dBm (schematic, tt), which
+    pushed M1 towards triode at the bottom of the swing. Of the 0.96 dB of
+    compression at -10 dBm, 0.35 dB arose at D1 and 0.5 dB between D1 and
+    OUT. The extracted macro gave -10.06 dBm against the row's -10 dBm.
+    Widening the pair lowers D1's impedance at the cost of partition noise,
+    supply current and step. Of six splits tried on the schematic, M2A 14 and
+    M3 33 gave the most compression margin for the least noise figure: the
+    extracted macro now compresses at -9.65 dBm, with nf_low 9.67 dB at
+    ss_hot and the least step 10.49 dB.
 
 The gain switch bench took 21 minutes
     The first gain-switch bench woke the macro, ran the tone for 200 ns, and
     switched twice 400 ns apart, all at the function bench's tone step, 1276
-    CPU seconds at tt. The bench now switches 20 ns into the tone and switches
-    back 80 ns later, which the 48 ns settling leaves room for.
+    CPU seconds at tt, and it started last in the sign-off run, because
+    signoff starts benches in the order of the rows that read them. Each
+    direction now has its own bench. The bias controls are held at their on
+    levels while the sequencer still drives STEP_ON and READY, so READY can
+    come at the second clock edge (CHARGE_CYCLES of 0), and the tone starts
+    10 ns before STEP_ON moves and runs 70 ns after it. Ending 30 ns after
+    STEP_ON was too soon: the low gain still drifted by 0.24 dB between the
+    two halves of the last 10 ns, more than the bench's 0.2 dB test of a
+    settled value. The gain switch rows lead the project's rows.
 
 The low-gain compression search stopped at -10 dBm
     The compression search started at -26 dBm and stepped up to -10 dBm,

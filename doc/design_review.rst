@@ -848,10 +848,10 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
      - every bench of the low-gain mode runs; LVS of bacwin_core
    * - T2
      - blocking
-     - With a steering device 40 fingers wider than the chosen one, the
-       low-gain mode drew 0.10 to 0.13 mA more than the high-gain mode.
-     - M3 of 27 fingers, so D1 sits 75 mV lower in the low-gain mode and M1's
-       current falls a little.
+     - With a steering device 40 fingers wider than the 27 first chosen,
+       the low-gain mode drew 0.10 to 0.13 mA more than the high-gain mode.
+     - A narrower pair (now M2A 14 and M3 33 fingers, T9), so D1 sits lower
+       in the low-gain mode and M1's current falls a little.
      - idd_low row (tt); the low_gain bench prints the difference at every
        corner
    * - T3
@@ -866,7 +866,8 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
      - The wider steering device gave a low-gain noise figure of 10.31 dB at
        ss_hot, most of it the partition noise of D1's current between M2A
        and the steering device.
-     - The narrower M3 (9.63 dB at ss_hot).
+     - The narrower M3 (9.63 dB at ss_hot with 27 fingers, 9.67 dB with the
+       33 of T9).
      - nf_low row at every corner; model_nf_low row
    * - T5
      - moderate
@@ -879,9 +880,13 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
    * - T6
      - blocking for CI time
      - The first gain-switch bench took 1276 CPU seconds at tt.
-     - Shorter timeline: the switch 20 ns into the tone and back 80 ns
-       later.
-     - gain_switch row; the CI wall time
+     - One bench for each direction, with the bias controls held at their
+       on levels so that the analog blocks start on, while the sequencer
+       still passes GAIN_LOW to STEP_ON and raises READY, at the second
+       clock edge with CHARGE_CYCLES at 0. Each bench runs 80 ns of tone,
+       from 10 ns before STEP_ON moves, with GAIN_LOW's edge at the slowest
+       clock phase.
+     - gain_switch and gain_switch_up rows; the CI wall time
    * - T7
      - minor
      - The compression search ended at -10 dBm, short of the low-gain mode's
@@ -895,6 +900,14 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
        in the testbench).
      - The gate opens on either flop differing from its input.
      - sequencer testbench (seq_bench row)
+   * - T9
+     - blocking
+     - Found on the first extracted run: with M2A 12 and M3 27 fingers the
+       low-gain mode compressed by 1 dB at -10.06 dBm (tt). D1 swung 0.18 V
+       peak at -10 dBm and M1 neared triode.
+     - M2A 14 and M3 33 fingers, which lower D1's impedance: -9.65 dBm, at
+       0.04 dB of low-gain noise figure and 0.09 mA of idd_low's margin.
+     - ip1db_low row
 
 Seen and left as they are: without the caps, the switches' channel charge
 pulled VCAS down by 0.16 V for a few nanoseconds at each edge; with the caps

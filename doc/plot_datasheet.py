@@ -325,7 +325,7 @@ def plot_low_gain(signoff, output):
                 raise DataError(f"{bench} tt: no column {column}")
         axes[1][1].plot([value * 1e9 for value in switch["time"]], switch["gain_db"], style, color="black",
                         label=label)
-    axes[1][1].set_xlabel("Time (ns), tt; GAIN_LOW's edge at 221 ns")
+    axes[1][1].set_xlabel("Time (ns), tt; GAIN_LOW's edge at 70.6 ns, STEP_ON at 110 ns")
     axes[1][1].legend(fontsize=8)
     axes[1][1].set_ylabel("4 GHz gain in 1 ns windows (dB)")
     for axis in axes.flat:

@@ -151,7 +151,10 @@ inverted signal (caught by the model row, because one circuit fault must move
 a figure of the model), one ESD pfet's gate tied to VSS in the pair's
 schematic and layout together (caught by the power-down operating point,
 510 to 1026 uA), a missing via3 on the core's DC block (caught by LVS of the
-core) and an off-by-one in the sequencer's count (caught by its testbench).
+core), the low-gain step's steer pair driven from STEP_ON instead of
+STEP_ON_B in the core's schematic and layout together (caught by the core's
+own bench, whose step at 4.8 GHz falls from 9.7 to 2.0 dB at tt) and an
+off-by-one in the sequencer's count (caught by its testbench).
 The crossings of the specification's ranges (`make crossings`,
 `doc/crossings.rst`, commit 006210d) are all met.
 
