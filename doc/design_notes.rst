@@ -616,6 +616,17 @@ The low-gain compression search stopped at -10 dBm
     which the low-gain mode had not reached at 1 dB of compression. The
     low-gain search runs from -18 to +2 dBm.
 
+CI ran 38 minutes with the low-gain step
+    The first clean CI run with the step took 2274 s. The planted fault in
+    the bias block reruns the model bench at five corners two at a time, and
+    each model run took about 200 s, so the faults alone took 11 minutes.
+    Each .noise analysis of the model bench's device deck took in the whole
+    deck, and the deck also held the passive blocks, the ESD pair's 832
+    extracted fingers among them, driven from each port. The blocks now have
+    a deck of their own, and the model bench takes 65 s a corner with the
+    same figures to the last printed digit. The low-gain mode's model runs
+    as a bench of its own, model_low, which the fault does not rerun.
+
 The compression points were not written
     The shared compression search first copied its points into a new plot
     with ``let gain_db = const.gain_db``. A ``let`` of a name that the const

@@ -914,8 +914,10 @@ pulled VCAS down by 0.16 V for a few nanoseconds at each edge; with the caps
 the dip is smaller than the ripple of the tone. At each mode change D1 dips
 while both steering gates are partly off, for about the 1 ns that the
 pull-downs take. The follower's gate is kicked 0.6 V above VDD for 3 ns by
-the step in OUT's DC level. The mode change keeps READY high and the tone's
-gain settles within 1 dB in about 48 ns (gain_switch).
+the step in OUT's DC level. The mode change keeps READY high, and the tone's
+gain settles within 1 dB 58.4 ns after GAIN_LOW's edge in each direction at
+the slowest clock phase, 40 ns of which is the synchroniser (gain_switch and
+gain_switch_up, extracted, tt).
 
 Checked and found sound in the same runs: least K in the low-gain mode 1.33
 with port 2 on the bench ground and 12 or more with 0.3 nH of ground and port

@@ -264,8 +264,10 @@ def name_devices(devices):
 
 
 def device_deck(header, netlist, design, devices, blocks, extras, dc):
-    """Single devices at their bias in the whole circuit, and the passive blocks alone."""
-    lines = ["Bacwin model bench: single devices and blocks", f".include {header}", f".include {netlist}"]
+    """Single devices at their bias in the whole circuit, and the passive blocks alone, as two
+    decks. Each .noise analysis takes every device of its deck, so the blocks, the ESD pair's
+    hundreds of fingers among them, stay out of the devices' deck."""
+    lines = ["Bacwin model bench: single devices", f".include {header}", f".include {netlist}"]
     control = ["op"]
     noise_runs = []
     for device in devices:
@@ -287,6 +289,8 @@ def device_deck(header, netlist, design, devices, blocks, extras, dc):
         noise_runs.append(name)
 
     # each passive block driven from one side at a time, at its own bias
+    block_lines = ["Bacwin model bench: passive blocks", f".include {header}", f".include {netlist}"]
+    block_control = []
     currents = []
     for index, block in enumerate(blocks + extras):
         block["index"] = index
@@ -298,18 +302,19 @@ def device_deck(header, netlist, design, devices, blocks, extras, dc):
             for position, voltage in enumerate(block["bias"]):
                 net = f"b{index}_{driven}_{position}"
                 excitation = " ac 1" if position == driven else ""
-                lines.append(f"Vb{index}_{driven}_{position} {net} 0 dc {voltage}{excitation}")
+                block_lines.append(f"Vb{index}_{driven}_{position} {net} 0 dc {voltage}{excitation}")
                 nets.append(net)
-            lines.append(f"Xb{index}_{driven} {' '.join(nets)} {block['model']} {terms}")
+            block_lines.append(f"Xb{index}_{driven} {' '.join(nets)} {block['model']} {terms}")
             for position in ports:
                 currents.append((f"b{index}_{driven}_{position}", f"i(vb{index}_{driven}_{position})"))
-    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                f"ac lin {FREQUENCIES[2]} {FREQUENCIES[0]} {FREQUENCIES[1]}"]
+    block_control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                      f"ac lin {FREQUENCIES[2]} {FREQUENCIES[0]} {FREQUENCIES[1]}"]
     vectors = []
     for label, current in currents:
-        control += [f"let {label}_re = -real({current})", f"let {label}_im = -imag({current})"]
+        block_control += [f"let {label}_re = -real({current})", f"let {label}_im = -imag({current})"]
         vectors += [f"{label}_re", f"{label}_im"]
-    control.append(f"wrdata blocks.txt {' '.join(vectors)}")
+    block_control.append(f"wrdata blocks.txt {' '.join(vectors)}")
+    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     plot = 2
     for name in noise_runs:
         for kind, node in (("sid", f"{name}_id"), ("sig", f"{name}_ig")):
@@ -317,7 +322,9 @@ def device_deck(header, netlist, design, devices, blocks, extras, dc):
                         f"setplot noise{2 * plot - 3}", f"let {name}_{kind} = onoise_spectrum^2",
                         f"wrdata noise_{name}_{kind}.txt {name}_{kind}"]
             plot += 1
-    return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n", vectors
+    decks = ["\n".join(body + [".control"] + commands + [".endc", ".end"]) + "\n"
+             for body, commands in ((lines, control), (block_lines, block_control))]
+    return decks[0], decks[1], vectors
 
 
 def extra_blocks(design, dc):
@@ -436,10 +443,11 @@ def model_inputs_of(mode, folder, header, netlist, design, nets, corner, tempera
     name_devices(devices)
     extras = extra_blocks(design, dc)
 
-    deck, vectors = device_deck(header, netlist, design, devices, blocks, extras, dc)
+    deck, block_deck, vectors = device_deck(header, netlist, design, devices, blocks, extras, dc)
     for stale in [name for name in os.listdir(folder) if name.startswith(("noise_", "blocks"))]:
         os.remove(os.path.join(folder, stale))
     log = ngspice(folder, "devices", deck)
+    ngspice(folder, "blocks", block_deck)
     quantities = [f"{device['name']}.{quantity}" for device in devices for quantity in DEVICE_QUANTITIES + ["gd0"]]
     values = printed(log, quantities, "devices.log")
     currents = table(os.path.join(folder, "blocks.txt"), vectors)

@@ -297,10 +297,15 @@ The sequencer (`rtl/bacwin_seq.sv`, `doc/sequencer.rst`) goes through the stock
 OpenROAD flow on sky130hd (`make seq-flow`, `flow/`), with the flow's slow and
 fast corners at ss -40 C 1.60 V and ff -40 C 1.95 V and a 5% derate. The bench
 seq_flow reads the routed design with OpenSTA one corner at a time. The routed
-sequencer has 38 logic cells on a 50 x 50 um die, setup slack of 7.50 and
-9.21 ns and hold slack of 0.60 and 0.11 ns at the slow and fast corners, and no
-routing violation. OpenSTA's power analysis gives 5.3 uW while it wakes the
-macro and 0.03 uW in power-down (tt Liberty). In the wake benches its netlist
+sequencer has 42 logic cells on a 50 x 50 um die, setup slack of 7.02 and
+9.12 ns and hold slack of 0.61 and 0.11 ns at the slow and fast corners, and no
+routing violation. OpenSTA's power analysis gives 7.8 uW while it wakes the
+macro and 0.04 uW in power-down (tt Liberty). GAIN_LOW passes two flops of its
+own to STEP_ON, and after READY the clock is gated off until GAIN_LOW or
+ENABLE changes (`doc/sequencer.rst`). The self-checking testbench makes 21069
+checks with no failure, GAIN_LOW's synchronisation, a change while on, a
+change in power-down and reset among them, and the reset test finds no
+unknown output. In the wake benches its netlist
 runs on the kit's transistor cells from the macro's VDD with the clock
 running, and it adds 0.006 uA at tt and 0.016 uA at ff_hot to the power-down
 current. The planted logic fault makes the count end one edge late, which the
