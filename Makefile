@@ -119,7 +119,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: seq sizing unit seq-test signoff datasheet-check pending
+# The chi sweep runs at the lowest priority beside the sign-off, on the cores that
+# the sign-off's last long runs and its planted faults leave idle.
+test: seq unit seq-test layout gmid $(EXTRACTED) | $(PYTHON_ENV)
+	mkdir -p build
+	nice -n 19 $(MAKE) chi > build/chi.log 2>&1 & chi=$$!; \
+	$(MAKE) signoff; status=$$?; \
+	wait $$chi || status=1; \
+	cat build/chi.log; \
+	test $$status = 0
+	$(MAKE) datasheet-check pending
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 * Mode change at 4 GHz in 1 ns windows, shared by the gain switch decks
 .control
 save v(rfout) v(ready) v(step_on)
-tran 5p 181n 0 0.5n
+tran 5p 151n 0 0.5n
 set tran_plot = $curplot
-meas tran ready_min min v(ready) from=60n to=181n
+meas tran ready_min min v(ready) from=60n to=151n
 meas tran t_step when v(step_on)=0.9 cross=last
 let step_ns = 1e9*(t_step - edge_at)
 let step_late = t_step >= 110e-9
@@ -14,13 +14,13 @@ echo "ready_min_v = $&ready_min"
 * 4 GHz gain in windows of 1 ns (four whole periods) from 101 ns, on a 2.5 ps grid
 setplot new
 let w = 2*3.14159265*4e9
-let time = 101e-9 + vector(32000)*2.5e-12
+let time = 101e-9 + vector(20000)*2.5e-12
 setscale time
 let out = interpolate({$tran_plot}.v(rfout))
 let out_s = out*sin(w*time)
 let out_c = out*cos(w*time)
-let windows = 80
-let gain = vector(80)*0
+let windows = 50
+let gain = vector(50)*0
 let index = 0
 while index < windows
   let first = 400*index
@@ -39,11 +39,11 @@ end
 * differ by more than 0.2 dB, no settling time is printed.
 let start_ns = 101
 let before = mean(gain[0,8])
-let final = mean(gain[70,79])
-let drift = abs(mean(gain[70,74]) - mean(gain[75,79]))
+let final = mean(gain[40,49])
+let drift = abs(mean(gain[40,44]) - mean(gain[45,49]))
 echo "final_drift_db = $&drift"
 let switch_ns = 0
-let index = 79
+let index = 49
 while index >= 9
   if abs(gain[index] - final) > 1
     let switch_ns = start_ns + index + 1 - 1e9*edge_at
@@ -68,7 +68,7 @@ echo "gain_step_tran_db = $&step_db"
 * gain against time for the datasheet
 set window_plot = $curplot
 setplot new
-let time = 1e-9*(101.5 + vector(80))
+let time = 1e-9*(101.5 + vector(50))
 setscale time
 let gain_db = {$window_plot}.gain
 set wr_singlescale

@@ -93,7 +93,7 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of ``signoff run
-signoff/bacwin.toml``, in ``make test`` on a fresh clone of commit b94f8db with
+signoff/bacwin.toml``, in ``make test`` on a fresh clone of commit c56473a with
 an empty HOME, unless it says otherwise. In that run all five analog blocks
 (ESD pair, core, bias, follower and decoupling) are simulated from their
 extracted layouts (capacitance only), the inductors as lumped models, VDD
@@ -328,14 +328,14 @@ Area
 Block            Size          Area       Note
 ================ ============= ========== ==============================
 bacwin_esd       72 x 34 um    2474 um2   drawn, gdstk
-bacwin_core      96 x 53 um    5048 um2   drawn, gdstk, with M_REF
+bacwin_core      134 x 53 um   7056 um2   drawn, gdstk, with M_REF and the step
 bacwin_bias      74 x 45 um    3320 um2   drawn, gdstk, with the pre-mirror
 bacwin_follower  84 x 32 um    2672 um2   drawn, gdstk
 bacwin_decap     105 x 65 um   6857 um2   drawn, gdstk
 bacwin_seq       50 x 50 um    2500 um2   stock OpenROAD flow, sky130_fd_sc_hd
 ================ ============= ========== ==============================
 
-The blocks take 22871 um2 together, before the top-level wiring between them.
+The blocks take 24879 um2 together, before the top-level wiring between them.
 The sequencer's die area, cell count, slack and power are in the flow table
 above. Its power comes from OpenSTA's power analysis on the routed netlist
 with the clock at 50 MHz. The ngspice figure of its power-down current, on

@@ -606,10 +606,12 @@ The gain switch bench took 21 minutes
     direction now has its own bench. The bias controls are held at their on
     levels while the sequencer still drives STEP_ON and READY, so READY can
     come at the second clock edge (CHARGE_CYCLES of 0), and the tone starts
-    10 ns before STEP_ON moves and runs 70 ns after it. Ending 30 ns after
-    STEP_ON was too soon: the low gain still drifted by 0.24 dB between the
-    two halves of the last 10 ns, more than the bench's 0.2 dB test of a
-    settled value. The gain switch rows lead the project's rows.
+    10 ns before STEP_ON moves and runs 40 ns after it. A first try that
+    ended 30 ns after STEP_ON was too soon: the low gain still drifted by
+    0.24 dB between the two halves of the last 10 ns, more than the bench's
+    0.2 dB test of a settled value. At 40 ns the halves differ by under
+    0.01 dB, and the settling time is the same as with 70 ns (58.4 ns). The
+    gain switch rows lead the project's rows.
 
 The low-gain compression search stopped at -10 dBm
     The compression search started at -26 dBm and stepped up to -10 dBm,

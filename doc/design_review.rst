@@ -874,8 +874,9 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
      - Without the gate caps the high-gain mode lost 1.33 dB of gain and
        gained 0.43 dB of noise figure at ss_hot, because M2B's gate moved
        with D1.
-     - The caps of T3. The high-gain mode now costs 0.03 dB of gain and
-       0.05 dB of noise figure at ss_hot against the macro without the step.
+     - The caps of T3. With the drawn core the high-gain mode costs 0.18 dB
+       of least gain and 0.09 dB of noise figure at ss_hot against the macro
+       without the step (14.72 against 14.90 dB, 3.89 against 3.80 dB).
      - gain and nf rows at every corner
    * - T6
      - blocking for CI time
@@ -883,7 +884,7 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
      - One bench for each direction, with the bias controls held at their
        on levels so that the analog blocks start on, while the sequencer
        still passes GAIN_LOW to STEP_ON and raises READY, at the second
-       clock edge with CHARGE_CYCLES at 0. Each bench runs 80 ns of tone,
+       clock edge with CHARGE_CYCLES at 0. Each bench runs 50 ns of tone,
        from 10 ns before STEP_ON moves, with GAIN_LOW's edge at the slowest
        clock phase.
      - gain_switch and gain_switch_up rows; the CI wall time
@@ -922,9 +923,18 @@ gain_switch_up, extracted, tt).
 Checked and found sound in the same runs: least K in the low-gain mode 1.33
 with port 2 on the bench ground and 12 or more with 0.3 nH of ground and port
 2 on VSS, S11 in the low-gain mode -11.6 dB or lower, gain in the low-gain
-mode 4.07 dB or more, the wake in the low-gain mode (180.9 to 190.2 ns), the
-power-down current (STEP_ON is held low in power-down), and the whole circuit woken in the low-gain mode (5.2 to 5.9
-dB of 4 GHz gain).
+mode 4.07 dB or more, the wake in the low-gain mode (180.9 to 190.2 ns), and
+the whole circuit woken in the low-gain mode (5.2 to 5.9 dB of 4 GHz gain).
+On the drawn core (the CI run of c56473a) these are K 1.26, S11 -11.23 dB,
+gain 4.23 dB and a function gain of 5.56 dB, each at its worst corner.
+
+The power-down current moved although STEP_ON is held low in power-down. In
+the wake bench's window 205 to 285 ns after ENABLE falls it is 0.0152 uA at tt
+and 0.151 uA at ff_hot, against 0.0042 and 0.140 uA before the step, while
+the clamped static current of the off bench stays at 0.0025 uA (tt) and the
+window before ENABLE at 0.0038 uA (tt). The slow part after power-down was not
+traced to a device. The largest figure, 0.151 uA at ff_hot, is under 8% of
+the 2 uA limit.
 
 Limits of the project's own checks
 ----------------------------------

@@ -6,8 +6,11 @@ inductive source degeneration amplifies the signal from the pad, a shunt-peaked
 resistor load turns its current into voltage, and a source follower drives the
 mixer. A current mirror sets the core current from a 100 uA reference, and a
 small sequencer wakes the bias within 200 ns between bursts and clamps it at
-once when ENABLE falls. A block of damped decoupling holds VDD down at RF, so
-that the macro is stable when VDD comes in through a bond wire. Everything is
+once when ENABLE falls. GAIN_LOW selects a low-gain mode, about 11 dB lower,
+for strong signals: a second cascode device steers part of the cascode's
+current to VDD, so the input match and the supply current stay. A block of
+damped decoupling holds VDD down at RF, so that the macro is stable when VDD
+comes in through a bond wire. Everything is
 at transistor level (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po), and the
 sequencer is SystemVerilog. The wake bench simulates the sequencer's routed
 netlist from the stock OpenROAD flow on the kit's sky130_fd_sc_hd transistor
@@ -90,45 +93,61 @@ In the receiver the macro is stable on any ground bond up to 1 nH. A test
 board that takes RFOUT to a 50 ohm instrument on its own ground must keep the
 macro's ground under 0.148 nH (ff_cold), with parallel bonds or a down-bond.
 
+## Low-gain mode
+
+The cascode M2 is one row of 80 fingers on two gates. In the high-gain mode
+both halves are on VCAS. With GAIN_LOW high the sequencer raises STEP_ON, and
+M2B, 66 of the fingers, turns off while M3, 33 fingers with its drain on VDD,
+turns on and takes M2B's share of M1's current. M1 and its bias do not move,
+so S11 stays under -11.2 dB in both modes, and the signal at OUT falls to M2A's
+share of 14 fingers: a step of 10.49 to 11.22 dB over the band and the corners.
+Each switched gate is an inverter whose pfet sits on VCAS, with 2 pF of MIM to
+VSS as its RF ground. The mode costs the high-gain mode 0.18 dB of least gain
+and 0.09 dB of noise figure at ss_hot against the macro without it (14.72
+against 14.90 dB, 3.89 against 3.80 dB, both extracted). The low-gain mode compresses at -9.65 dBm at tt, 9 dB above the
+high-gain mode, and its noise figure is at most 9.67 dB (ss_hot), mostly the
+partition noise of D1's current between M2A and M3. GAIN_LOW may change while
+the macro is on: READY stays high, and the gain is within 1 dB of its new
+value 58.4 ns after GAIN_LOW's edge at the slowest clock phase, 40 ns of which
+is the synchroniser. The design notes give the choice of steering over a
+switched load and the sizes, and the design review its failing cases.
+
 ## Results
 
 The figures below are from `signoff run signoff/bacwin.toml` in `make test` on
-a fresh clone of commit b94f8db with an empty HOME, run after `make`. All five
+a fresh clone of commit c56473a with an empty HOME (`.ci/run`). All five
 analog blocks are simulated from their extracted layouts (capacitance only),
 with VDD through 1 nH and 0.1 ohm and the macro's ground through 0.1 nH, and
 the sequencer's routed netlist runs on the kit's transistor cells in the wake
 benches. signoff prints the rows that the specification judges on schematic
 transistors (supply current, wake) as met "on the schematic". Every row is
 met, every planted fault is caught, and every configuration in `signoff/` ends
-SIGNOFF PASS. `doc/datasheet.rst` gives every figure at every corner. The
-final commit differs from b94f8db in the compression bench's search and in the
-order in which benches start; its CI run gives the same figures except the
-compression point (design notes).
+SIGNOFF PASS. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain, EMF to mixer load, least in band | at least 10 dB | 16.60 dB | 14.90 dB, ss_hot | met |
-| Gain, 30 mismatch samples at every corner | at least 10 dB | 16.48 dB (least) | 14.78 dB, ss_hot sample 8 | met |
-| S11, greatest in band | at most -7 dB | -15.44 dB | -12.02 dB, ff_cold | met |
-| Noise figure, greatest in band | at most 5.5 dB | 2.89 dB | 3.80 dB, ss_hot | met |
-| Rollett K, least from 0.1 to 20 GHz, port 2 on the bench ground | at least 1 | 1.31 | 1.27, ss_hot | met |
-| Rollett delta, greatest from 0.1 to 20 GHz, same ports | at most 1 | 0.67 | 0.71, ss_hot | met |
+| Gain, EMF to mixer load, least in band | at least 10 dB | 16.66 dB | 14.72 dB, ss_hot | met |
+| Gain, 30 mismatch samples at every corner | at least 10 dB | 16.51 dB (least) | 14.51 dB, ss_hot sample 29 | met |
+| S11, greatest in band | at most -7 dB | -14.96 dB | -13.07 dB, ff_cold | met |
+| Noise figure, greatest in band | at most 5.5 dB | 2.94 dB | 3.89 dB, ss_hot | met |
+| Rollett K, least from 0.1 to 20 GHz, port 2 on the bench ground | at least 1 | 1.32 | 1.28, ss_hot | met |
+| Rollett delta, greatest from 0.1 to 20 GHz, same ports | at most 1 | 0.64 | 0.67, ss_hot | met |
 | Supply current on | at most 16 mA (tt) | 10.80 mA | | met |
-| Supply current in power-down, sequencer included | at most 2 uA | 0.0042 uA | 0.140 uA, ff_hot | met |
-| Enable to READY with the current settled | at most 200 ns | 190.19 ns | 190.22 ns, ss_hot | met |
-| Whole circuit, 4 GHz gain after wake-up | at least 10 dB | 17.51 dB | 16.42 dB, ss_hot | met |
-| Noise figure, stretch | at most 4.0 dB (tt) | 2.89 dB | | met |
-| Input 1 dB compression, stretch | at least -20 dBm (tt) | -18.38 dBm | | met |
-| Model against .noise at 4 GHz | within 0.5 dB | -0.10 dB | -0.12 dB, ss_hot | met, model and extracted |
-| Sequencer testbench failures and checks | 0, at least 100 | 0 of 6439 | | met |
+| Supply current in power-down, sequencer included | at most 2 uA | 0.0152 uA | 0.151 uA, ff_hot | met |
+| Enable to READY with the current settled | at most 200 ns | 190.22 ns | 190.25 ns, ss_cold | met |
+| Whole circuit, 4 GHz gain after wake-up | at least 10 dB | 17.55 dB | 16.37 dB, ss_hot | met |
+| Noise figure, stretch | at most 4.0 dB (tt) | 2.94 dB | | met |
+| Input 1 dB compression, stretch | at least -20 dBm (tt) | -18.55 dBm | | met |
+| Model against .noise at 4 GHz | within 0.5 dB | -0.10 dB | -0.13 dB, ss_hot | met, model and extracted |
+| Sequencer testbench failures and checks | 0, at least 100 | 0 of 21069 | | met |
 | Sequencer unknown outputs after reset | 0 | 0 | | met |
-| Sequencer setup slack, slow and fast, routed | at least 0 ns | 7.50 and 9.21 ns | | met |
-| Sequencer hold slack, slow and fast, routed | at least 0 ns | 0.60 and 0.11 ns | | met |
+| Sequencer setup slack, slow and fast, routed | at least 0 ns | 7.02 and 9.12 ns | | met |
+| Sequencer hold slack, slow and fast, routed | at least 0 ns | 0.61 and 0.11 ns | | met |
 | Sequencer routing violations | 0 | 0 | | met |
-| Rollett K and delta with 0.1 nH of ground (own rows, the stability bench) | at least 1, at most 1 | 1.31, 0.67 | 1.27, 0.71, ss_hot | met |
-| Rollett K with 0.3 nH of ground, port 2 on VSS (own row) | at least 1 | 3.81 | 2.63, ss_cold | met |
-| Rollett delta with 0.3 nH of ground, port 2 on VSS (own row) | at most 1 | 0.68 | 0.70, ss_hot | met |
-| M1/IBIAS over the stated 56.0, 30 samples at every corner (own row) | 0.9 to 1.1 | 0.961 to 1.041 | 0.931, ss_cold; 1.064, ff_hot | met |
+| Rollett K and delta with 0.1 nH of ground (own rows, the stability bench) | at least 1, at most 1 | 1.32, 0.64 | 1.28, 0.67, ss_hot | met |
+| Rollett K with 0.3 nH of ground, port 2 on VSS (own row) | at least 1 | 3.75 | 2.59, ss_cold | met |
+| Rollett delta with 0.3 nH of ground, port 2 on VSS (own row) | at most 1 | 0.56 | 0.59, ss_hot | met |
+| M1/IBIAS over the stated 56.0, 30 samples at every corner (own row) | 0.9 to 1.1 | 0.969 to 1.039 | 0.940, ss_cold; 1.061, ff_hot | met |
 | Power-down current, controls clamped, no sequencer (own row) | at most 2 uA | 0.0025 uA | 0.128 uA, ff_hot | met |
 | VDD less the IBIAS pin voltage (own row) | at least 0.5 V | 0.89 V | 0.58 V, ss_cold | met |
 | Model's least F_match inside the swept chi (own row) | 1 | 1 | 1 at every corner | met |
@@ -136,7 +155,19 @@ compression point (design notes).
 | ESD pair alone, pad below VSS at 10 mA (own row) | at most 1.0 V | 0.894 V | 0.958 V, ss_cold | met |
 | READY edges after ENABLE at CHARGE_CYCLES 7 and 5 (own rows) | 9 and 7 | 9 and 7 | | met |
 | RFOUT DC shift from the stability port (own row) | at most 1 mV | 0 mV | | met |
-| VBIAS before ENABLE, clamped (own row) | at most 10 mV | 0.42 mV | 0.43 mV, ff_cold | met |
+| VBIAS before ENABLE, clamped (own row) | at most 10 mV | 0.21 mV | 0.41 mV, ff_cold | met |
+| Low-gain step, least in band (own row) | at least 10 dB | 10.66 dB | 10.49 dB, ss_hot | met |
+| Low-gain gain, least in band (own row) | at least 0 dB | 5.65 dB | 4.23 dB, ss_hot | met |
+| Low-gain S11, greatest in band (own row) | at most -7 dB | -12.04 dB | -11.23 dB, ff_hot | met |
+| Low-gain noise figure, greatest in band (own row) | at most 10 dB | 8.04 dB | 9.67 dB, ss_hot | met |
+| Low-gain K and delta, port 2 on the bench ground (own rows) | at least 1, at most 1 | 1.30, 0.66 | 1.26, 0.69, ss_hot | met |
+| Low-gain K and delta, 0.3 nH of ground, port 2 on VSS (own rows) | at least 1, at most 1 | 14.5, 0.60 | 11.1, ss_cold; 0.64, ss_hot | met |
+| Low-gain input 1 dB compression at 4 GHz (own row) | at least -10 dBm (tt) | -9.65 dBm | | met |
+| Low-gain less high-gain supply current (own row) | at most 0 mA (tt) | -0.077 mA | | met |
+| GAIN_LOW's edge to gain within 1 dB, each direction, READY high (own rows) | at most 100 ns (tt) | 58.4 and 58.4 ns | | met |
+| Least READY through each mode change (own rows) | at least 1.62 V (tt) | 1.80 and 1.80 V | | met |
+| Whole circuit woken in the low-gain mode, 4 GHz gain (own row) | at least 0 dB (tt, ss_hot) | 6.57 dB | 5.56 dB, ss_hot | met |
+| Low-gain model against .noise at 4 GHz (own row) | within 0.5 dB | -0.19 dB | -0.23 dB, ss_hot | met, model and extracted |
 
 The stretch rows (noise figure at most 4.0 dB and input 1 dB compression at
 least -20 dBm, both at tt) are printed and gate nothing. The ESD rows drive the
@@ -335,14 +366,17 @@ MPO's 384 um of pfet at L = 2.
 | Block | Size | Area | Wiring capacitance | Own row, worst corner |
 |---|---|---|---|---|
 | bacwin_esd | 72 x 34 um | 2474 um2 | 307 fF | pad 0.986 V above VDD at 10 mA, ss_cold (at most 1.0 V) |
-| bacwin_core | 96 x 53 um | 5048 um2 | 470 fF | 17.67 dB from EMF to OUT at 4.8 GHz, ss_hot (at least 15.5 dB) |
+| bacwin_core | 134 x 53 um | 7056 um2 | 747 fF | 17.61 dB from EMF to OUT at 4.8 GHz, ss_hot (at least 15.5 dB); step 9.55 dB at 4.8 GHz, ff_cold (at least 8 dB) |
 | bacwin_bias | 74 x 45 um | 3320 um2 | 439 fF | IBIAS 0.580 V under VDD, ss_cold (at least 0.5 V); VBIAS 0.80 to 0.91 V (0.7 to 1.0 V); pre-mirror 11.87 to 12.12 (11.5 to 12.5) |
 | bacwin_follower | 84 x 32 um | 2672 um2 | 215 fF | -4.70 dB from the core's load to the mixer at 4.8 GHz, ff_hot (at least -5.0 dB) |
 | bacwin_decap | 105 x 65 um | 6857 um2 | 1430 fF | VDD pin impedance peak 9.32 ohm, ff_cold (at most 10 ohm); series resistance 3.64 ohm, ss_hot (at most 4.2 ohm) |
 
 The wiring capacitance is the sum of the extracted capacitors. The core's
 configuration also holds the planted layout fault, a missing via3 on the DC
-block's top plate, which LVS catches. The own rows are from the block
+block's top plate, which LVS catches, and the steer pair driven from the wrong
+phase of STEP_ON, which its step row catches. The low-gain step widened the
+core from 96 to 134 um: M3's two rows sit beside M2 on the D1 bus, and the
+switches and their two 31.6 um MIM caps lie right of the tap ring. The own rows are from the block
 configurations in the `make test` run above.
 
 ## Pins
