@@ -93,7 +93,7 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of ``signoff run
-signoff/bacwin.toml``, in ``make test`` on a fresh clone of commit c56473a with
+signoff/bacwin.toml``, in ``make test`` on a fresh clone of commit 7db13ca with
 an empty HOME, unless it says otherwise. In that run all five analog blocks
 (ESD pair, core, bias, follower and decoupling) are simulated from their
 extracted layouts (capacitance only), the inductors as lumped models, VDD
@@ -140,7 +140,8 @@ Other figures by corner
 The least CHARGE_CYCLES is the least count at which the supply current of the
 macro, averaged over one clock period, stays within 2% of its final value from
 READY on. Its search takes four transients a corner, so it runs outside CI in
-``make charge-count`` (extracted blocks, commit 9a8ccf8):
+``make charge-count`` (extracted blocks, commit 9a8ccf8, before the low-gain
+step, not rerun since):
 
 .. include:: datasheet_charge.rst
 
@@ -186,7 +187,8 @@ the bond grows; this is a test board's case. In the receiver the mixer sees
 RFOUT against the macro's own VSS, and K stays above 1 to well beyond 0.3 nH,
 where the own rows judge it. ``make ground-sweep`` steps the ground bond from
 0.05 to 1 nH for both references (``doc/ground_sweep.rst``, extracted blocks,
-commit 9a8ccf8):
+commit 9a8ccf8, before the low-gain step and in the high-gain mode, not rerun
+since):
 
 =======  =======================================  ==========================================
 Corner   Largest ground, port 2 on VSS (receiver)  Largest ground, port 2 on board (test board)
@@ -355,9 +357,12 @@ operating point, idd_off_static), a missing via3 on the DC block's top plate
 (LVS of the core), the low-gain step's steer pair driven from the wrong phase
 of STEP_ON in the core's schematic and layout together (the core's step row),
 and an off-by-one in the sequencer's count (its testbench).
-Both stretch rows, a noise figure of at most 4.0 dB at tt (2.89 dB) and an
-input 1 dB compression point of at least -20 dBm at tt (-18.38 dBm), are met,
+Both stretch rows, a noise figure of at most 4.0 dB at tt (2.94 dB) and an
+input 1 dB compression point of at least -20 dBm at tt (-18.55 dBm), are met,
 and they gate nothing. ``signoff/pending``, which CI prints, holds no item.
+The whole circuit woken in the low-gain mode runs at tt and ss_hot, the corner
+of least low-gain gain, and not at every corner, because CI would then exceed
+30 minutes.
 
 Not covered here: the blocks are extracted one by one, so the wiring between
 them is in no simulation. The rows hold 0.1 nH of ground bond with port 2 on
@@ -368,4 +373,9 @@ integrator needs as Touchstone files are not yet written. The sequencer's
 junction areas are missing from the kit's cell netlists, so its junction
 leakage is not in idd_off, and the decoupling's gate leakage is not in it
 either. The minimum pulse width of ENABLE and RST_N was measured on the
-sequencer's transistor cells at tt and ss_cold only.
+sequencer's transistor cells at tt and ss_cold only. The ground sweep, the
+crossings and the least CHARGE_CYCLES were run before the low-gain step and in
+the high-gain mode, and were not rerun with it. After ENABLE falls the pass
+pfet leaves M2B's gate at 0.335 V (tt), and the power-down current rises to
+0.0152 uA at tt against 0.0042 uA before the step (design review, T10); the
+nfet that would complete the switch is not built yet.

@@ -909,6 +909,19 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
      - M2A 14 and M3 33 fingers, which lower D1's impedance: -9.65 dBm, at
        0.04 dB of low-gain noise figure and 0.09 mA of idd_low's margin.
      - ip1db_low row
+   * - T10
+     - minor
+     - Found on the first extracted run and traced on the schematic wake at
+       tt: after ENABLE falls, VCAS is clamped to VSS, but the pass pfet XPK
+       leaves VKEEP's 2 pF at 0.335 V, under the pfet's threshold. M2B stays
+       slightly on and holds D1 at 0.33 V (0.06 V before ENABLE), and the
+       supply current rises with it. The power-down current 205 to 285 ns after ENABLE
+       falls is 0.0152 uA at tt and 0.151 uA at ff_hot (extracted), against
+       0.0042 and 0.140 uA before the step.
+     - Not built yet: an nfet from VCAS to VKEEP gated by STEP_ON_B, which
+       with XPK makes a transmission gate and takes VKEEP to VSS in
+       power-down.
+     - idd_off row (met, 0.151 uA against 2 uA at ff_hot)
 
 Seen and left as they are: without the caps, the switches' channel charge
 pulled VCAS down by 0.16 V for a few nanoseconds at each edge; with the caps
@@ -925,16 +938,11 @@ with port 2 on the bench ground and 12 or more with 0.3 nH of ground and port
 2 on VSS, S11 in the low-gain mode -11.6 dB or lower, gain in the low-gain
 mode 4.07 dB or more, the wake in the low-gain mode (180.9 to 190.2 ns), and
 the whole circuit woken in the low-gain mode (5.2 to 5.9 dB of 4 GHz gain).
-On the drawn core (the CI run of c56473a) these are K 1.26, S11 -11.23 dB,
+On the drawn core (the CI run of 7db13ca) these are K 1.26, S11 -11.23 dB,
 gain 4.23 dB and a function gain of 5.56 dB, each at its worst corner.
 
-The power-down current moved although STEP_ON is held low in power-down. In
-the wake bench's window 205 to 285 ns after ENABLE falls it is 0.0152 uA at tt
-and 0.151 uA at ff_hot, against 0.0042 and 0.140 uA before the step, while
-the clamped static current of the off bench stays at 0.0025 uA (tt) and the
-window before ENABLE at 0.0038 uA (tt). The slow part after power-down was not
-traced to a device. The largest figure, 0.151 uA at ff_hot, is under 8% of
-the 2 uA limit.
+The power-down current moved although STEP_ON is held low in power-down (T10
+above).
 
 Limits of the project's own checks
 ----------------------------------

@@ -78,7 +78,8 @@ returns through the ground bond that the input loop and the decoupling share
 (design notes). Own rows hold K above 1 and delta below 1 with 0.3 nH of
 ground and port 2 on the macro's VSS, as the on-die mixer sees RFOUT.
 `make ground-sweep` steps the ground from 0.05 to 1 nH at every corner for
-both references (`doc/ground_sweep.rst`, extracted blocks, commit 9a8ccf8).
+both references (`doc/ground_sweep.rst`, extracted blocks, commit 9a8ccf8,
+before the low-gain step, in the high-gain mode, not rerun since).
 The largest ground inductance with K above 1 is:
 
 | Corner | Port 2 on the macro's VSS (receiver) | Port 2 on the bench ground (test board) |
@@ -115,7 +116,7 @@ switched load and the sizes, and the design review its failing cases.
 ## Results
 
 The figures below are from `signoff run signoff/bacwin.toml` in `make test` on
-a fresh clone of commit c56473a with an empty HOME (`.ci/run`). All five
+a fresh clone of commit 7db13ca with an empty HOME (`.ci/run`). All five
 analog blocks are simulated from their extracted layouts (capacitance only),
 with VDD through 1 nH and 0.1 ohm and the macro's ground through 0.1 nH, and
 the sequencer's routed netlist runs on the kit's transistor cells in the wake
@@ -187,48 +188,51 @@ STEP_ON_B in the core's schematic and layout together (caught by the core's
 own bench, whose step at 4.8 GHz falls from 9.7 to 2.0 dB at tt) and an
 off-by-one in the sequencer's count (caught by its testbench).
 The crossings of the specification's ranges (`make crossings`,
-`doc/crossings.rst`, commit 006210d) are all met.
+`doc/crossings.rst`, commit 006210d, before the low-gain step) were all met;
+they were not rerun with the step.
 
 The power-down current at ff_hot rose from 0.017 to 0.14 uA with the
-pre-mirror's low-threshold pfets, which leak with their gates at VDD; at the
-other corners it stays under 0.01 uA.
+pre-mirror's low-threshold pfets, which leak with their gates at VDD. With the
+low-gain step it is 0.0152 uA at tt and 0.151 uA at ff_hot after ENABLE falls,
+against 0.0042 and 0.140 uA before, because the pass pfet on M2B's gate leaves
+it at 0.335 V when VCAS is clamped (design review, T10). An nfet beside the
+pfet would take it to VSS and is not built yet.
 
 By corner, on the extracted blocks (the run above) and on the schematic of the
-same circuit (`signoff sim signoff/bacwin.toml ac noise --schematic --samples 0`
-at commit 006210d, whose circuit and ac and noise benches are those of the run
-above), with the least CHARGE_CYCLES from `make charge-count` at commit 9a8ccf8
-(extracted):
+same circuit (`signoff sim signoff/bacwin.toml ac noise --schematic --samples
+0` at commit 7db13ca, the commit of the run above), with the least
+CHARGE_CYCLES from `make charge-count` at commit 9a8ccf8 (extracted, before the
+low-gain step, not rerun since):
 
 | Corner | Least gain, extracted / schematic | Worst S11 | Worst NF | Wake, extracted | Least CHARGE_CYCLES |
 |---|---|---|---|---|---|
-| tt | 16.60 / 16.35 dB | -15.44 / -9.21 dB | 2.89 / 3.14 dB | 190.19 ns | 3 |
-| ss_hot | 14.90 / 15.95 dB | -15.12 / -9.22 dB | 3.80 / 3.81 dB | 190.22 ns | 4 |
-| ss_cold | 16.96 / 17.10 dB | -15.68 / -9.35 dB | 2.33 / 2.46 dB | 181.00 ns | 4 |
-| ff_cold | 16.73 / 16.40 dB | -12.02 / -8.94 dB | 2.18 / 2.39 dB | 190.18 ns | 3 |
-| ff_hot | 15.62 / 15.36 dB | -12.99 / -8.78 dB | 3.42 / 3.71 dB | 190.14 ns | 4 |
+| tt | 16.66 / 16.40 dB | -14.96 / -9.03 dB | 2.94 / 3.15 dB | 190.22 ns | 3 |
+| ss_hot | 14.72 / 15.97 dB | -14.61 / -9.04 dB | 3.89 / 3.83 dB | 190.23 ns | 4 |
+| ss_cold | 16.83 / 17.13 dB | -15.08 / -9.16 dB | 2.38 / 2.47 dB | 190.25 ns | 4 |
+| ff_cold | 16.84 / 16.48 dB | -13.07 / -8.76 dB | 2.19 / 2.39 dB | 190.20 ns | 3 |
+| ff_hot | 15.72 / 15.43 dB | -14.00 / -8.62 dB | 3.43 / 3.71 dB | 190.18 ns | 4 |
 
 The input network is tuned on the extracted blocks, so the schematic, which
 lacks the wiring of the pad, the M1 gate and the DC block, is the one that is
-off its match. READY rises about 180 ns after ENABLE. Except at ss_cold, where
-the current has settled by READY, the wake ends about 10 ns later, at the
-falling clock edge after READY, whose current reaches the ideal source spread
-out by the bond wire and the decoupling, and the wake counts the sequencer's
-own current. The least CHARGE_CYCLES is the least count for which the macro's
-supply current, without the sequencer's, averaged over one clock period, stays
-within 2% from READY on. The default of 7 leaves three cycles at ss_hot,
-ss_cold and ff_hot. The pre-mirror's 1.2 mA charges VBIAS faster than the
-100 uA before it, so ss_cold now needs 4 cycles where it needed 5.
+off its match. READY rises about 180 ns after ENABLE. The wake ends about 10 ns
+later, at the falling clock edge after READY, whose current reaches the ideal
+source spread out by the bond wire and the decoupling, and the wake counts the
+sequencer's own current. The least CHARGE_CYCLES is the least count for which
+the macro's supply current, without the sequencer's, averaged over one clock
+period, stays within 2% from READY on. The default of 7 leaves three cycles at
+ss_hot, ss_cold and ff_hot. The pre-mirror's 1.2 mA charges VBIAS faster than
+the 100 uA before it, so ss_cold now needs 4 cycles where it needed 5.
 
-On a fresh clone of commit 006210d with an empty HOME and 8 cores, `make` took
-460 s: 190 s built the environment, the sequencer model, the layouts and
-extractions, the chi sweep and the flow, and 270 s ran the ten typical benches
-side by side, as long as the compression bench alone takes. On a fresh clone
-of b94f8db, `make test` after `make` took 965 s, of which `signoff run
-signoff/bacwin.toml` took 733 s for the rows and 191 s for the planted faults,
-and the five block configurations a few seconds each. In that run the benches
-started in the configuration's order, the compression bench last, and its
-eight transients (299 s) set the end of the rows; the configuration now starts
-the longest runs first.
+On a fresh clone of commit 7db13ca with an empty HOME and 8 cores, `.ci/run`
+took 1584 s. The first 155 s built the environment, the sequencer model, the
+layouts and extractions and the flow, and ran the Python tests and the
+sequencer's testbenches. `signoff run signoff/bacwin.toml` then took 1206 s
+for the rows and 177 s for the planted faults, with the chi sweep beside it at
+the lowest priority, and the five block configurations and the datasheet's
+generator took the last 46 s. signoff starts the benches in the order of the
+rows that read them, the specification's rows first, so the project's rows
+begin with the longest single runs (the two gain switch benches). The typical
+benches of `make` were not timed again after the low-gain step.
 
 ## Noise match
 
@@ -425,7 +429,8 @@ human-body discharge, `make ground-sweep` the stability against the ground
 bond and `make charge-count` the least CHARGE_CYCLES by corner, all outside
 CI; the last two write their tables into `doc/`. `make datasheet` writes the datasheet's
 plots and tables in `doc/` from the last `signoff run`. `make test` is the full
-check that CI runs (`.ci/run`): the sizing decks, the Python tests, the
+check that CI runs (`.ci/run`): the gm/ID tables, the Python tests, the
 sequencer's testbench and reset test, the flow, `signoff run` on every
-configuration in `signoff/`, the datasheet's generator on that run, and then
-the list in `signoff/pending`.
+configuration in `signoff/` with the chi sweep beside it at the lowest
+priority, the datasheet's generator on that run, and then the list in
+`signoff/pending`.
