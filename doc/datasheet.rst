@@ -5,8 +5,8 @@ Bacwin is a low-noise amplifier macro for 3.2 to 4.8 GHz, the front end of a
 duty-cycled ultra-wideband receiver on SKY130 (sky130A). It amplifies the
 signal from a 50 ohm source at the pad into a mixer input of 100 fF parallel
 2 kohm with at least 10 dB of gain and a noise figure of at most 5.5 dB. It
-powers down between bursts to a few nanoamperes and wakes within 200 ns of
-ENABLE.
+powers down between bursts to 0.0152 uA at tt and at most 0.1513 uA (ff_hot),
+sequencer included, and wakes within 200 ns of ENABLE.
 
 A cascode common-source stage with inductive source degeneration (M1 and M2)
 amplifies the signal, a shunt-peaked resistor load turns its current into a
@@ -48,11 +48,15 @@ RST_N              in        Reset, active low, asynchronous, pulses of at least
 ENABLE             in        Burst enable, asynchronous to CLK, pulses of at least 1 ns
 CHARGE_CYCLES[3:0] in        Fast-charge length in clock cycles, static, 0 to 15, default tie-off 7
 GAIN_LOW           in        High for the low-gain mode, asynchronous to CLK, may change while on
-READY              out       High when the supply current has settled
+READY              out       High 2 + CHARGE_CYCLES clock edges after ENABLE; not a sign of settled gain (below)
 VDD, VSS           supply    1.71 to 1.89 V
 ================== ========= =================================================================
 
-READY rises 2 + CHARGE_CYCLES rising CLK edges after ENABLE. An edge that
+READY rises 2 + CHARGE_CYCLES rising CLK edges after ENABLE, and no circuit
+watches the bias. The bias has settled by then when CHARGE_CYCLES is at least
+the least count (table below). READY stays high through a GAIN_LOW change and
+does not mark the gain or the supply current as settled then: the gain is
+within 1 dB of its new value 58.4 ns after GAIN_LOW's edge (tt). An edge that
 comes less than about 0.5 ns after ENABLE may not count (tt), so the wake can
 be about 1 ns longer than at the wake bench's phase, 0.5 ns after an edge. ENABLE or RST_N low
 clamps the core at once, without a clock edge, and the next ENABLE starts a
@@ -190,15 +194,15 @@ where the own rows judge it. ``make ground-sweep`` steps the ground bond from
 commit 9a8ccf8, before the low-gain step and in the high-gain mode, not rerun
 since):
 
-=======  =======================================  ==========================================
+=======  ========================================  ============================================
 Corner   Largest ground, port 2 on VSS (receiver)  Largest ground, port 2 on board (test board)
-=======  =======================================  ==========================================
+=======  ========================================  ============================================
 tt       above 1 nH                                0.178 nH
 ss_hot   above 1 nH                                0.213 nH
 ss_cold  above 1 nH                                0.160 nH
 ff_cold  above 1 nH                                0.148 nH
 ff_hot   above 1 nH                                0.214 nH
-=======  =======================================  ==========================================
+=======  ========================================  ============================================
 
 A test board that takes RFOUT out to a 50 ohm instrument on its own ground
 must keep the macro's ground bond under 0.148 nH (ff_cold), for example with

@@ -922,6 +922,13 @@ D1, and the sequencer's GAIN_LOW path in its testbench.
        with XPK makes a transmission gate and takes VKEEP to VSS in
        power-down.
      - idd_off row (met, 0.151 uA against 2 uA at ff_hot)
+   * - T11
+     - minor
+     - Pin tables called READY settled; it ends the fast-charge count and
+       stays high through a GAIN_LOW change. The datasheet opened with a few
+       nA of power-down current.
+     - READY's entries and the opening corrected.
+     - documents only
 
 Seen and left as they are: without the caps, the switches' channel charge
 pulled VCAS down by 0.16 V for a few nanoseconds at each edge; with the caps

@@ -23,13 +23,13 @@ GAIN_LOW            in        Low-gain mode when high, asynchronous to CLK
 CHARGE_CYCLES[3:0]  in        Fast-charge length in clock cycles (0 to 15), static
 BIAS_ON             out       Bias generator on
 FAST_CHARGE         out       Fast-charge switch closed
-READY               out       Amplifier settled, the receiver may use it
+READY               out       Fast-charge count ended; what it marks is in the datasheet (READY)
 CLAMP_N             out       Input clamp released (low clamps the input)
 STEP_ON             out       Low-gain step on (low is the high-gain mode)
 =================== ========= ====================================================
 
-CHARGE_CYCLES is tied off by the integrator. The default tie-off is 7, one
-cycle more than the least count that settles the bias at ss_cold.
+CHARGE_CYCLES is tied off by the integrator. The default tie-off is 7; the
+datasheet gives the least count that settles the bias at each corner.
 
 Timing
 ------
