@@ -48,7 +48,7 @@ RST_N              in        Reset, active low, asynchronous, pulses of at least
 ENABLE             in        Burst enable, asynchronous to CLK, pulses of at least 1 ns
 CHARGE_CYCLES[3:0] in        Fast-charge length in clock cycles, static, 0 to 15, default tie-off 7
 GAIN_LOW           in        High for the low-gain mode, asynchronous to CLK, may change while on
-READY              out       High 2 + CHARGE_CYCLES clock edges after ENABLE; not a sign of settled gain (below)
+READY              out       End of the fast-charge count; what it marks is below the table
 VDD, VSS           supply    1.71 to 1.89 V
 ================== ========= =================================================================
 

@@ -23,7 +23,7 @@ GAIN_LOW            in        Low-gain mode when high, asynchronous to CLK
 CHARGE_CYCLES[3:0]  in        Fast-charge length in clock cycles (0 to 15), static
 BIAS_ON             out       Bias generator on
 FAST_CHARGE         out       Fast-charge switch closed
-READY               out       Fast-charge count ended; what it marks is in the datasheet (READY)
+READY               out       End of the fast-charge count; what it marks is in the datasheet (Pins)
 CLAMP_N             out       Input clamp released (low clamps the input)
 STEP_ON             out       Low-gain step on (low is the high-gain mode)
 =================== ========= ====================================================

@@ -395,7 +395,7 @@ configurations in the `make test` run above.
 | ENABLE | in | Burst enable, asynchronous to CLK, high and low pulses of at least 1 ns |
 | CHARGE_CYCLES[3:0] | in | Fast-charge length, static, 0 to 15, default tie-off 7; READY follows ENABLE by 2 + CHARGE_CYCLES clock edges |
 | GAIN_LOW | in | High for the low-gain mode, about 11 dB less gain; asynchronous to CLK, may change while on, READY stays high |
-| READY | out | High 2 + CHARGE_CYCLES clock edges after ENABLE; what it marks is in the datasheet (Pins) |
+| READY | out | End of the fast-charge count; what it marks is in the datasheet (Pins) |
 | VDD, VSS | supply | 1.71 to 1.89 V, VDD through a bond wire of 1 nH and 0.1 ohm and VSS through 0.1 nH in every bench |
 
 ## Tools
